@@ -46,10 +46,10 @@ cload vout 0 2p
 * FEEDBACK RESISTOR REPLICA
 * Six segments of the TIA's geometry, read with 100 mV across them about mid-supply.
 vra ra 0 {vdd/2+0.05}
-xr1 ra r1 0 rhigh w=0.5u l=211u m=1 b=0
-xr2 r1 r2 0 rhigh w=0.5u l=211u m=1 b=0
-xr3 r2 r3 0 rhigh w=0.5u l=211u m=1 b=0
-xr4 r3 r4 0 rhigh w=0.5u l=211u m=1 b=0
-xr5 r4 r5 0 rhigh w=0.5u l=211u m=1 b=0
-xr6 r5 rb 0 rhigh w=0.5u l=211u m=1 b=0
+xr1 ra r1 0 rhigh w=0.5u l=160u m=1 b=0
+xr2 r1 r2 0 rhigh w=0.5u l=160u m=1 b=0
+xr3 r2 r3 0 rhigh w=0.5u l=160u m=1 b=0
+xr4 r3 r4 0 rhigh w=0.5u l=160u m=1 b=0
+xr5 r4 r5 0 rhigh w=0.5u l=160u m=1 b=0
+xr6 r5 rb 0 rhigh w=0.5u l=160u m=1 b=0
 vrb rb 0 {vdd/2-0.05}

@@ -31,7 +31,7 @@ vs2 s2 0 pwl(0 0 1900u 0 1905u -0.9 2020u -0.9 2025u 0 2140u 0 2145u 0.9 2260u 0
 + 6465u -0.45 6580u -0.45 6585u 0)
 vs3 s3 0 0
 vsettled settled 0 pulse(0 1 2000u 0.1u 0.1u 19.8u 120u)
-vk kgain 0 pwl(0 6 3.5m 6 3.500005m 1.5)
+vk kgain 0 pwl(0 8 3.5m 8 3.500005m 2)
 
 .control
 save v(vdd) v(vout) v(vmid) v(settled) v(kgain) v(s1) v(s2) i(vib) i(vra) v(xdut.nodea) v(xdut.nodeb)

@@ -14,17 +14,20 @@ tgate SM pin vmid mute mute_n vdd vss
 
 # DENOMINATOR AND STANDING BIAS
 # A pden unit carries Iden/4. Four add Iden at x, and four more add a standing Iden that runs
-# through the pin device and the K mirror, so their nodes never fall below 1.1 Iden. The output
-# gives K*Iden back from pden units, twenty-four at the low range and six at the high range.
+# through the pin device and the K mirror, so their nodes never fall below 1.1 Iden. The standing
+# part comes back as K*Iden from pden units, thirty-two at the low range and eight at the high
+# range. They return into the output, not into the output cascode's source: there they would
+# leave the cascode at a quarter of the input cascode's density, and its source up to 70 mV
+# above the level of d.
 for {set i 1} {$i <= 4} {incr i} {
     mos lv_pmos MA$i addsw pden vdd vdd 2u 8u 1 "pden unit, adds Iden"
     mos lv_pmos MS$i x pden vdd vdd 2u 8u 1 "pden unit, standing bias"
 }
 mos lv_pmos MAS x add_n addsw vdd 1u 0.5u 1 "add switch"
-for {set i 1} {$i <= 6} {incr i} {
+for {set i 1} {$i <= 8} {incr i} {
     mos lv_pmos MR$i out pden vdd vdd 2u 8u 1 "pden unit, returns the standing bias"
 }
-for {set i 7} {$i <= 24} {incr i} {
+for {set i 9} {$i <= 32} {incr i} {
     mos lv_pmos MR$i rlow pden vdd vdd 2u 8u 1 "pden unit, returns the standing bias at the low range"
 }
 mos lv_pmos MRS out range rlow vdd 2u 0.5u 1 "low-range switch, closed while range is low"
@@ -41,8 +44,8 @@ mim CC gate vss 20u 20u "0.6 pF, dominant pole"
 mos lv_pmos MC top gate x vdd 4u 1u 1 "common gate, holds x at vmid"
 
 # K MIRROR
-# The input side is one unit at the low range and four at the high range, the output always six,
-# so K is 6 or 1.5 and the core runs at 6 x 10 nA either way. Thin-oxide units keep d near 0.2 V,
+# The input side is one unit at the low range and four at the high range, the output always eight,
+# so K is 8 or 2 and the core runs at 8 x 10 nA either way. Thin-oxide units keep d near 0.2 V,
 # where thick-oxide ones needed 0.53 V at ss_cold and the high range and left the pin device no
 # headroom under vmid. The thin-oxide current rises 14% from 0.15 V to 0.45 V of drain, so every
 # unit sits under a cascode whose gate is the top of a stacked diode, which puts all unit drains
@@ -61,10 +64,10 @@ for {set i 2} {$i <= 4} {incr i} {
     mos lv_nmos MI$i dhighdrain$i dhigh vss vss 2u 20u 1 "input unit, high range"
     mos hv_nmos MIS$i d range dhighdrain$i vss 1u 0.5u 1 "drain switch"
 }
-for {set i 1} {$i <= 6} {incr i} {
+for {set i 1} {$i <= 8} {incr i} {
     mos lv_nmos MO$i cascode d vss vss 2u 20u 1 "output unit"
 }
-mos lv_nmos MKO out top cascode vss 120u 1u 1 "output cascode, six times MKI"
+mos lv_nmos MKO out top cascode vss 160u 1u 1 "output cascode, eight times MKI"
 
 # DIVIDER COPY
 # The copy has as many units as the input side, so it carries Id plus the standing bias in

@@ -72,10 +72,10 @@ mim CC inner_plus vout 14u 14u "0.29 pF, crossover near 100 kHz at the low range
 for {set i 1} {$i <= 6} {incr i} {
     set plus [expr {$i == 1 ? "vout" : "feedback[expr {$i - 1}]"}]
     set minus [expr {$i == 6 ? "inn" : "feedback$i"}]
-    rhigh RF$i $plus $minus vss 0.5u 211u "684 kohm of the 4.1 Mohm string, narrow for low parasitics"
+    rhigh RF$i $plus $minus vss 0.5u 160u "520 kohm of the 3.1 Mohm string, narrow for low parasitics"
 }
-mim CF inn vout 18u 18u "0.49 pF, R*Cf pole above 60 kHz at ss_cold"
-mim CFL cf_switch vout 26u 26u "1.0 pF added at the low range, R*Cf pole above 18 kHz at ss_cold"
+mim CF inn vout 20.8u 20.8u "0.65 pF, R*Cf pole above 60 kHz at ss_cold"
+mim CFL cf_switch vout 29.8u 29.8u "1.33 pF added at the low range, R*Cf pole above 18 kHz at ss_cold"
 
 # CF SWITCH
 tgate SCF cf_switch inn low_range range vdd vss 1u 0.5u

@@ -1,6 +1,6 @@
 let out = v(vout) - v(vmid)
 meas tran ira find i(vra) at=1.5m
-let rf = 6 * 0.1 / abs(ira)
+let rf = 8 * 0.1 / abs(ira)
 meas tran ib find i(vib) at=2.1m
 meas tran q08 find out at=2.195m
 meas tran iden_at_06 find v(iden) at=2.445m

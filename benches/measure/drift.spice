@@ -7,6 +7,6 @@ meas tran early find out at=$&t_early
 meas tran late find out at=$&t_late
 meas tran ira find i(vra) at=1.5m
 meas tran ib find i(vib) at=$&t_early
-let fs = 0.81 * 6 * ib * 0.1 / abs(ira)
+let fs = 0.81 * 8 * ib * 0.1 / abs(ira)
 let drift = 100 * abs(late - early) / fs
 echo "drift_pct_fs = $&drift"

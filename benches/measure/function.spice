@@ -5,7 +5,7 @@ meas tran supply find v(vdd) at=1m
 let half = supply / 2
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_ready_again when v(ready)=$&half rise=2
-let k = 6
+let k = 8
 meas tran p0 find out at=2.295m
 meas tran i0 find i(vib) at=2.295m
 meas tran p1 find out at=2.595m

@@ -4,7 +4,7 @@ vmidsource vmid 0 0.6
 iib 0 ibn 10n
 vib ibn 0 0
 vra ra 0 0.65
-rreplica ra rb 4.1meg
+rreplica ra rb 3.075meg
 vrb rb 0 0.55
 vout vout 0 pwl(0 0.6 2.045m 0.662891 2.199m 0.662891 2.295m 0.679704 2.449m 0.679704 2.545m 0.650811 2.699m 0.650811)
 rload vout 0 1meg

@@ -4,7 +4,7 @@ vmidsource vmid 0 0.6
 iib 0 ibn 10n
 vib ibn 0 0
 vra ra 0 0.65
-rreplica ra rb 4.1meg
+rreplica ra rb 3.075meg
 vrb rb 0 0.55
 vready ready 0 0
 vout vout 0 pwl(0 0.6 2.0m 0.78 2.9m 0.78 101.7m 0.780996 102m 0.780996)

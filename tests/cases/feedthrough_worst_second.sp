@@ -4,7 +4,7 @@ vmidsource vmid 0 0.6
 iib 0 ibn 10n
 vib ibn 0 0
 vra ra 0 0.65
-rreplica ra rb 4.1meg
+rreplica ra rb 3.075meg
 vrb rb 0 0.55
 vout vout 0 pwl(0 0.6 2.045m 0.601993 2.199m 0.601993 2.245m 0.588044 2.399m 0.588044 2.445m 0.603985 2.599m 0.603985 2.645m 0.605978 2.799m 0.605978)
 rload vout 0 1meg

@@ -6,7 +6,7 @@ vready ready 0 pwl(0 0 1.8m 0 1.801m 1.2 3.6m 1.2 3.601m 0 5.55m 0 5.551m 1.2)
 iib 0 ibn 10n
 vib ibn 0 0
 vra ra 0 0.65
-rreplica ra rb 4.1meg
+rreplica ra rb 3.075meg
 vrb rb 0 0.55
 vout vout 0 pwl(0 0.6 2.095m 0.600000 2.299m 0.600000 2.395m 0.799260 2.599m 0.799260
 + 2.695m 0.799260 2.899m 0.799260 2.995m 0.400740 3.199m 0.400740 3.295m 0.799260

@@ -4,15 +4,15 @@ vmidsource vmid 0 0.6
 vlevel1 s1 0 0.9
 vlevel2 s2 0 0.9
 vsettled settled 0 pulse(0 1 2000u 0.1u 0.1u 19.8u 120u)
-vk kgain 0 pwl(0 6 3.5m 6 3.500005m 1.5)
+vk kgain 0 pwl(0 8 3.5m 8 3.500005m 2)
 iib 0 ibn pwl(0 10n 3.5m 10n 3.500005m 40n)
 vib ibn 0 0
 vra ra 0 0.65
-rreplica ra rb 4.1meg
+rreplica ra rb 3.075meg
 vrb rb 0 0.55
 vbump bump 0 pwl(0 0 1999u 0 2000u 0.0059778 2020u 0.0059778 2021u 0 5119u 0 5120u -0.0079704
 + 5140u -0.0079704 5141u 0)
-bout vout 0 v=v(vmid) + v(kgain) * 4.1meg * i(vib) * v(s1) * v(s2) + v(bump)
+bout vout 0 v=v(vmid) + v(kgain) * 3.075meg * i(vib) * v(s1) * v(s2) + v(bump)
 xdut probe
 
 .subckt probe
