@@ -1,5 +1,5 @@
 KIT_XSCHEM := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
-CELLS := oravel_ref oravel_in oravel_core oravel_sub oravel_tia oravel_servo
+CELLS := oravel_ref oravel_in oravel_den oravel_core oravel_sub oravel_tia oravel_servo
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

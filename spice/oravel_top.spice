@@ -9,17 +9,14 @@ xseq vdd vss clk rst_n fg_reset pd range div en mute clamp rst_fg rst_line hold 
 xinvfg rst_fg_n rst_fg vdd vss sg13g2_inv_1
 xinvln rst_line_n rst_line vdd vss sg13g2_inv_1
 xinvho hold_n hold vdd vss sg13g2_inv_1
-xinvdv div_n div_q vdd vss sg13g2_inv_1
 
 * REFERENCE
 xref vdd vss en range_q div_q vmid vclamp vrst nbias pbias pden ibout oravel_ref
 
 * RECEIVERS
-* The denominator receiver takes its pin only in divider mode. In multiplier mode it is muted
-* and adds Ib, so it drives M2 with K*Ib, and its copy output feeds pden only in divider mode.
 xin1 vdd vss vmid iin1 n4 pden pden pbias range_q mute vdd vss oravel_in
 xin2 vdd vss vmid iin2 n6 pden pden pbias range_q mute vdd vss oravel_in
-xden vdd vss vmid iden n2 pden pden pbias range_q div_n div_n div_q oravel_in
+xden vdd vss vmid iden n2 pden pden pbias range_q div_q oravel_den
 
 * CORE
 xcore vdd vss vclamp vclamp vrst vnull n2 n4 n6 nodea nodeb clamp rst_fg_n rst_line_n hold_n
