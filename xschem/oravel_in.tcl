@@ -54,7 +54,7 @@ mos lv_pmos MC top gate x vdd 4u 1u 1 "common gate, holds x at vmid"
 # and are thick-oxide, because thin-oxide ones leaked nA from d at ff_hot.
 inverter XIR range range_n vdd vss
 inverter XIC copy_en copy_en_n vdd vss
-mos lv_nmos MKI top top d vss 20u 1u 1 "cascode diode, W/L 20 for a low stack"
+mos lv_nmos MKI top top d vss 10u 0.5u 1 "cascode diode, W/L 20 for a low stack, short for a small gate line"
 mos lv_nmos MI1 d d vss vss 2u 20u 1 "input unit, 40 um2, W/L 0.1 keeps d above 0.12 V at ff_hot"
 mos hv_nmos SGH d range dhigh vss 0.3u 1u 1 "gate switch"
 mos hv_nmos SGHO dhigh range_n vss vss 0.3u 1u 1 "holds the idle units off"
@@ -67,7 +67,7 @@ for {set i 2} {$i <= 4} {incr i} {
 for {set i 1} {$i <= 8} {incr i} {
     mos lv_nmos MO$i cascode d vss vss 2u 20u 1 "output unit"
 }
-mos lv_nmos MKO out top cascode vss 160u 1u 1 "output cascode, eight times MKI"
+mos lv_nmos MKO out top cascode vss 80u 0.5u 1 "output cascode, eight times MKI"
 
 # DIVIDER COPY
 # The copy has as many units as the input side, so it carries Id plus the standing bias in
@@ -78,7 +78,7 @@ mos lv_nmos MCP1 copycascode dcopy vss vss 2u 20u 1 "copy unit"
 for {set i 2} {$i <= 4} {incr i} {
     mos lv_nmos MCP$i copycascode dhigh vss vss 2u 20u 1 "copy unit, high range"
 }
-mos lv_nmos MKC copysw top copycascode vss 20u 1u 1 "copy cascode, matches MKI"
+mos lv_nmos MKC copysw top copycascode vss 10u 0.5u 1 "copy cascode, matches MKI"
 mos hv_nmos MCS copy copy_en copysw vss 1u 0.5u 1 "copy switch"
 for {set i 1} {$i <= 4} {incr i} {
     mos lv_pmos MCR$i copyret pden vdd vdd 2u 8u 1 "pden unit, returns the copy's standing bias"
