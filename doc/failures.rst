@@ -67,6 +67,38 @@ Receiver
   The limit is met at tt and ff_hot, and missed at ss_cold (2.9%), where the currents are
   lowest.
 
+- **Standing bias returned into the output cascode's source.** The plan takes the return units
+  off n4 for THD. Returned into the output cascode's source, they left that cascode at half
+  the input cascode's density, its source 68 mV above d, and the output units 3.3% above the
+  input unit. The standing bias turns that ratio error into a DC error of the diode currents,
+  and the function bench at tt read 7.7% FS. The units return into the output again (4.3% FS),
+  and n4 was relieved at the cascodes instead (below).
+- **Gain deficit (finding 18).** Read from drain ammeters in a copy of the function run at tt.
+  The output units carry 2.5% more than the input unit, because the thin-oxide output cascode's
+  source sits 50 mV above d at its larger drain voltage. With the standing bias this puts
+  every diode current about 4.5% above K*Ib, and the product's gain is s^2/a, the slope squared
+  over the denominator's diode current. While the denominator receiver shares the structure,
+  the ratio error cancels to second order. The rest is the core: at (+0.9, +0.9) Ib the loop
+  gives I5 1.15% under I4*I6/I2, and 3 fF more or less of predistortion moved that point by
+  +7.6 or -7.3% FS while the other three points moved under 1%. The predistortion is re-sized
+  from the drawn core's extraction.
+- **Denominator receiver without standing bias.** Following the plan, the first oravel_den had
+  no standing bias. Its diode current was then K'*Ib against the signal receivers' (2K'-K)*Ib,
+  so the K mirror error above became a term linear in each input: function 6.6% FS at tt. The
+  standing bias and its return were put back, with units of four times the area (4u/40u).
+- **Idle divider copy units leaking.** The divider read 50% at tt. A 4u/40u sg13_lv_nmos copy
+  unit with its gate at 0 V carries 0.2 nA at tt, and three idle high-range units added 8% to
+  the pden feed in divider mode. They are cut at the drain, and the divider read 17% and then,
+  with the standing bias back, 11.7%. What remains is the term linear in the inputs, which the
+  offset nulls take out.
+- **K mirror cascodes on the THD path (finding 24).** The node probes at ss_cold (200 fF added
+  on a copy of the netlist at one node at a time, base 2.77%) gave +0.014 points at x, +0.065
+  at d, +0.28 at n4 and +0.135 at the cascodes' gate line top. Scaled by each node's estimated
+  capacitance (x 1.2 pF, d 2.6 pF, n4 0.75 pF, top 1.4 pF) the in-phase sum is about 0.1, 0.85,
+  1.05 and 0.95 points. Most of top was the 160u/1u output cascode's gate. At W/L 20 and 160
+  with L = 0.5u the THD at ss_cold fell to 1.94% (tt 1.47%); L = 0.25u gave 1.49% and L = 2u
+  4.4%.
+
 Subtractor
 ----------
 
