@@ -35,8 +35,10 @@ mos lv_pmos MRS out range rlow vdd 2u 0.5u 1 "low-range switch, closed while ran
 mos lv_pmos MT tail pbias vdd vdd 0.4u 20u 1 "tail, I0/5 by W/L"
 mos lv_pmos MPA amid vmid tail vdd 2u 2u 1 "input pair, weak inversion"
 mos lv_pmos MPB gate x tail vdd 2u 2u 1 "input pair, weak inversion"
-mos lv_nmos MLA amid amid vss vss 1u 4u 1 "mirror load"
-mos lv_nmos MLB gate amid vss vss 1u 4u 1 "mirror load"
+# The mirror load is thick-oxide. A thin-oxide diode sat at 19 mV at ff_hot, out of saturation
+# against its copy at 0.33 V, and the pin settled 34 mV under vmid.
+mos hv_nmos MLA amid amid vss vss 1u 4u 1 "mirror load"
+mos hv_nmos MLB gate amid vss vss 1u 4u 1 "mirror load"
 mim CC gate vss 20u 20u "0.6 pF, dominant pole"
 mos lv_pmos MC top gate x vdd 4u 1u 1 "common gate, holds x at vmid"
 
