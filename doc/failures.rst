@@ -98,6 +98,10 @@ Receiver
   1.05 and 0.95 points. Most of top was the 160u/1u output cascode's gate. At W/L 20 and 160
   with L = 0.5u the THD at ss_cold fell to 1.94% (tt 1.47%); L = 0.25u gave 1.49% and L = 2u
   4.4%.
+- **Pin 34 mV under vmid at ff_hot.** In the static run at ff_hot the pin amplifier's
+  thin-oxide mirror diode sat at 19 mV, out of saturation, while its copy sat at 0.33 V, so the
+  pair settled 1.4 nA against 3.7 nA and x sat 34 mV under vmid. With thick-oxide loads the pair
+  balances and x sits within 0.1 mV of vmid at ff_hot.
 
 Subtractor
 ----------
