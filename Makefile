@@ -1,19 +1,20 @@
 KIT_XSCHEM := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
+KIT_MAGIC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 CELLS := oravel_ref oravel_in oravel_core oravel_sub oravel_tia oravel_servo
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics rtl clean setup
+.PHONY: all netlists schematics rtl layout clean setup
 
 include rtl/rtl.mk
-all: setup netlists rtl
+all: setup netlists rtl layout
 
 # tclsh and patch come from Debian where they are missing; the EDA tools must be installed
 setup:
 	@command -v tclsh >/dev/null && command -v patch >/dev/null || \
 		{ apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl patch; }
-	@for tool in signoff ngspice xschem iverilog vvp yosys openroad klayout; do \
+	@for tool in signoff ngspice xschem magic iverilog vvp yosys openroad klayout; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "setup: PDK_ROOT has no ihp-sg13g2" >&2; exit 1; }
 	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || { echo "setup: OpenROAD-flow-scripts not found" >&2; exit 1; }
@@ -30,6 +31,15 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(KIT_XSCHEM)/xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $< >/dev/null
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
+
+# Magic reads commands from stdin after an error in the script, so stdin is closed and the
+# GDS is removed first to leave no stale layout behind a failure
+layout: build/layout/oravel_core.gds
+build/layout/oravel_core.gds: layout/oravel_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(KIT_MAGIC)/ihp-sg13g2.magicrc $< </dev/null >build/layout/magic.log 2>&1
+	test -s $@
 
 clean:
 	rm -rf build
