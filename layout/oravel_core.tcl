@@ -17,12 +17,12 @@ proc rect {layer x1 y1 x2 y2} {
 array set metal {1 metal1 2 metal2 3 metal3 4 metal4 5 metal5}
 array set cut {2 via1 3 via2 4 via3 5 via4}
 
-proc hwire {level y x1 x2 {width 0.36}} {
+proc hwire {level y x1 x2 {width 0.4}} {
     rect $::metal($level) [expr {min($x1, $x2) - $width / 2}] [expr {$y - $width / 2}] \
         [expr {max($x1, $x2) + $width / 2}] [expr {$y + $width / 2}]
 }
 
-proc vwire {level x y1 y2 {width 0.36}} {
+proc vwire {level x y1 y2 {width 0.4}} {
     rect $::metal($level) [expr {$x - $width / 2}] [expr {min($y1, $y2) - $width / 2}] \
         [expr {$x + $width / 2}] [expr {max($y1, $y2) + $width / 2}]
 }
@@ -60,13 +60,20 @@ proc device {kind x y w l} {
 
 # TRUNKS
 # One vertical Metal3 line a net, right of the devices; rows, switches and the array land on them.
-set trunk_nets {vdd n2 n4 n6 nodea nodeb fg2 fg4 fg5 fg6 vb vclamp clamp}
+# Every floating-gate line runs between two vdd lines, because a bare neighbour on a long line
+# gave tens of fF between gates and onto the diode nodes.
+set trunk_nets {n2 n4 n6 nodea nodeb vb vclamp clamp vdd fg2 vdd fg4 vdd fg5 vdd fg6 vdd}
 set trunk_bottom -10.5
-set trunk_top 89.0
+set trunk_top 91.0
+set position 0
 foreach net $trunk_nets {
-    set trunk($net) [expr {43.0 + 0.8 * [lsearch $trunk_nets $net]}]
-    vwire 3 $trunk($net) $trunk_bottom $trunk_top
+    set x [expr {43.0 + 0.8 * $position}]
+    incr position
+    if {![info exists trunk($net)]} { set trunk($net) $x }
+    vwire 3 $x $trunk_bottom $trunk_top
+    if {$net eq "vdd"} { via $x $trunk_top 3 4 }
 }
+hwire 4 $trunk_top $trunk(vdd) [expr {43.0 + 0.8 * ($position - 1)}]
 
 # FLOATING-GATE ROWS
 # Each row is one diffusion: a dummy finger at each end, then 32 fingers sharing one gate.
@@ -145,7 +152,7 @@ foreach {gate drain_a drain_b} $rows {
     rect metal1 -0.4 [expr {$y0 - 2.1}] [expr {$trunk(vdd) + 0.18}] [expr {$y0 - 0.4}]
     rect hvnsd 0 [expr {$y0 - 1.9}] $row_length [expr {$y0 - 1.3}]
     rect hvnsc 0.07 [expr {$y0 - 1.68}] [expr {$row_length - 0.07}] [expr {$y0 - 1.52}]
-    via $trunk(vdd) [expr {$y0 - 1.25}] 1 3
+    via $trunk(vdd) [expr {$y0 - 1.7}] 1 3
 }
 rect nwell -0.7 [expr {$row_base - 2.6}] [expr {$row_length + 0.7}] \
     [expr {$row_base + $row_pitch * 3 + $width + 0.7}]
@@ -173,11 +180,11 @@ lset slots 16 [list fg2 vdd $overlap]
 lset slots 17 [list fg6 vdd $overlap]
 lset slots 18 [list fg4 vdd $overlap]
 
-set array_nets {vdd vb n2 n4 n6 fg2 fg4 fg5 fg6}
-set array_left 54.0
-set slot_width 18.4
+set array_nets {vb n2 n4 n6 vdd fg2 vdd fg4 vdd fg5 vdd fg6 vdd}
+set channel [expr {0.8 * [llength $array_nets]}]
+set array_left 57.6
+set slot_width [expr {10.8 + $channel}]
 set slot_height 12.0
-set channel 7.6
 set bus_base 60.4
 
 for {set number 0} {$number < 35} {incr number} {
@@ -210,31 +217,30 @@ for {set number 0} {$number < 35} {incr number} {
     via $track_top [expr {$sy + 10.1}] 3 4
 }
 
-# channel tracks and their buses
-for {set column 0} {$column < 7} {incr column} {
-    foreach net $array_nets {
-        set number [lsearch $array_nets $net]
+# channel tracks, a bus each
+set right [expr {$array_left + 6 * $slot_width + $channel}]
+set number 0
+foreach net $array_nets {
+    set y [expr {$bus_base + 0.8 * $number}]
+    for {set column 0} {$column < 7} {incr column} {
         set x [expr {$array_left + $column * $slot_width + 0.4 + 0.8 * $number}]
-        set y [expr {$bus_base + 0.8 * $number}]
         vwire 3 $x 0 $y
         via $x $y 3 4
     }
-}
-foreach net $array_nets {
-    set y [expr {$bus_base + 0.8 * [lsearch $array_nets $net]}]
-    hwire 4 $y $trunk($net) [expr {$array_left + 6 * $slot_width + 7.2}]
+    hwire 4 $y $trunk($net) $right
     via $trunk($net) $y 3 4
+    incr number
 }
 
 # RESET PAIRS
 # A cell a gate: the gate-side switch in its own well, tied to the midpoint, then the line-side
 # and hold switches in a well tied to the reset line.
-set switch_left 60.0
-set control_top 89.0
+set switch_left 62.0
+set control_top 91.0
 set index 0
 foreach {gate line} {fg2 vrst fg4 vrst fg6 vrst fg5 vnull} {
     set x $switch_left
-    set y [expr {72.0 + 4.5 * $index}]
+    set y [expr {74.0 + 4.5 * $index}]
     incr index
     set low [expr {$y - 0.77}]
     set lower [expr {$y - 1.57}]
@@ -285,7 +291,7 @@ foreach line {vrst vnull} {
     pin $line 3 $line_x $control_top
 }
 foreach name {rst_fg_n rst_line_n hold_n} {
-    vwire 3 $control($name) 71.0 $control_top
+    vwire 3 $control($name) 73.0 $control_top
     pin $name 3 $control($name) $control_top
 }
 
