@@ -20,20 +20,20 @@ mos hv_pmos M5 nodeb fg5 vdd vdd 240u 0.75u 16 "output, M4*M6/M2"
 mos hv_pmos M5D vdd fg5 vdd vdd 240u 0.75u 16 "dummy, gives fg5 the load of a shared gate"
 
 # INPUT CAPACITORS
-# Weight w = Cin/C_T = 0.25 with C_T about 1.4 pF (two devices give about 0.70 pF). A diode input
-# is Cin - C_GD, with C_GD put back to vdd, so the diode's own overlap completes its weight. C_GD is
-# 41 fF, simulated from the kit's overlap model at 60 nA, until the core is drawn and extracted.
-mim C2B fg2 vb 15.2u 15.2u "Cin 350 fF from vb"
-mim C2D fg2 n2 14.3u 14.3u "Cin - C_GD, diode input"
-mim C2G fg2 vdd 5.2u 5.2u "C_GD 41 fF, kit overlap estimate"
-mim C4A fg4 n2 15.2u 15.2u "Cin 350 fF from n2"
-mim C4D fg4 n4 14.3u 14.3u "Cin - C_GD, diode input"
-mim C4G fg4 vdd 5.2u 5.2u "C_GD 41 fF, kit overlap estimate"
-mim C6B fg6 vb 15.2u 15.2u "Cin 350 fF from vb"
-mim C6D fg6 n6 14.3u 14.3u "Cin - C_GD, diode input"
-mim C6G fg6 vdd 5.2u 5.2u "C_GD 41 fF, kit overlap estimate"
-mim C5A fg5 n4 15.2u 15.2u "Cin 350 fF from n4"
-mim C5B fg5 n6 15.2u 15.2u "Cin 350 fF from n6"
+# Weight w = Cin/C_T = 0.25. Every input capacitor is four 7.6u units (351 fF) of the layout's
+# common-centroid array, repeated here so that LVS compares unit with unit. A diode input is
+# Cin - C_GD (three units and a part-unit), with C_GD put back to vdd, so the diode's own
+# gate-drain capacitance completes its weight. C_GD is 53.5 fF, read from the extracted core:
+# 40.6 fF of overlap in the kit's model of the 240u/0.75u device at 80 nA, and 12.9 to 13.2 fF of
+# wiring between its drain straps and its gate.
+foreach {name gate input} {C2B fg2 vb C4A fg4 n2 C6B fg6 vb C5A fg5 n4 C5B fg5 n6} {
+    for {set unit 1} {$unit <= 4} {incr unit} { mim $name$unit $gate $input 7.6u 7.6u }
+}
+foreach {name gate input} {C2 fg2 n2 C4 fg4 n4 C6 fg6 n6} {
+    for {set unit 1} {$unit <= 3} {incr unit} { mim ${name}D$unit $gate $input 7.6u 7.6u }
+    mim ${name}DP $gate $input 4.73u 4.73u "part-unit, 34.3 fF: Cin - C_GD with the three units"
+    mim ${name}G $gate vdd 5.92u 5.92u "C_GD 53.5 fF, extracted"
+}
 
 # RESET PAIRS
 # pMOS switches, closed at 0 V and open at vdd, where they sit 0.45 V beyond off. Each well is
