@@ -162,8 +162,8 @@ rect nwell -0.7 [expr {$row_base - 2.6}] [expr {$row_length + 0.7}] \
 # pairs mirrored through the array's centre. A diode input is three units and one part-unit
 # (P), so that with its C_GD cell (G) it adds up to one input capacitor.
 set unit 7.6
-set part 4.73
-set overlap 5.92
+set part 6.71
+set overlap 3.53
 set caps {
     fg2 vb    fg4 n2    fg6 vb    fg5 n4
     fg5 n6    fg2 n2    fg4 n4    fg6 n6

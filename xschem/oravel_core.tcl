@@ -23,16 +23,17 @@ mos hv_pmos M5D vdd fg5 vdd vdd 240u 0.75u 16 "dummy, gives fg5 the load of a sh
 # Weight w = Cin/C_T = 0.25. Every input capacitor is four 7.6u units (351 fF) of the layout's
 # common-centroid array, repeated here so that LVS compares unit with unit. A diode input is
 # Cin - C_GD (three units and a part-unit), with C_GD put back to vdd, so the diode's own
-# gate-drain capacitance completes its weight. C_GD is 53.5 fF, read from the extracted core:
-# 40.6 fF of overlap in the kit's model of the 240u/0.75u device at 80 nA, and 12.9 to 13.2 fF of
-# wiring between its drain straps and its gate.
+# gate-drain capacitance completes its weight. C_GD is 19.3 fF, read from the extracted core:
+# 12.4 fF of overlap in the kit's model of the 240u/0.75u device as extracted (pre_layout=0, at
+# 80 nA), and 6.9 fF of wiring between its drain straps and its gate. The schematic's own
+# overlap estimate with pre_layout=1 is 40.6 fF, so the schematic alone is now slightly off.
 foreach {name gate input} {C2B fg2 vb C4A fg4 n2 C6B fg6 vb C5A fg5 n4 C5B fg5 n6} {
     for {set unit 1} {$unit <= 4} {incr unit} { mim $name$unit $gate $input 7.6u 7.6u }
 }
 foreach {name gate input} {C2 fg2 n2 C4 fg4 n4 C6 fg6 n6} {
     for {set unit 1} {$unit <= 3} {incr unit} { mim ${name}D$unit $gate $input 7.6u 7.6u }
-    mim ${name}DP $gate $input 4.73u 4.73u "part-unit, 34.3 fF: Cin - C_GD with the three units"
-    mim ${name}G $gate vdd 5.92u 5.92u "C_GD 53.5 fF, extracted"
+    mim ${name}DP $gate $input 6.71u 6.71u "part-unit, 68.6 fF: Cin - C_GD with the three units"
+    mim ${name}G $gate vdd 3.53u 3.53u "C_GD 19.3 fF, extracted"
 }
 
 # RESET PAIRS
