@@ -27,6 +27,10 @@ set expected {
     power_pulsed.sp           power_uw            1.2    0.005
     thd_two_percent.sp        thd_pct             2.0    0.01
     leak_four_fa.sp           leak_worst_fa       4.0    0.001
+    core_worst_first.sp       error_pct_fs        3.0    0.01
+    core_worst_last.sp        error_pct_fs        3.0    0.01
+    core_swapped_nodes.sp     error_pct_fs        200.0  0.1
+    core_no_node_b.sp         error_pct_fs        fail   0
     leak_out_of_gate.sp       leak_worst_fa       101.0  0.01
     leak_out_of_gate.sp       leak_60mv_fa        -101.0 0.01
     bw_pole.log               bw_low_khz          20.0   0.6

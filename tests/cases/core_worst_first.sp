@@ -1,0 +1,23 @@
+core measure: +3% FS at the origin, -1% FS at the last quadrant point
+
+.csparam kgain=8
+.csparam ib=10n
+
+* The origin, then (+0.9, +0.9), (+0.9, -0.9), (-0.9, +0.9) and (-0.9, -0.9), 100 us each.
+vs1 s1 0 pwl(0 0 100u 0 101u 0.9 300u 0.9 301u -0.9)
+vs2 s2 0 pwl(0 0 100u 0 101u 0.9 200u 0.9 201u -0.9 300u -0.9 301u 0.9 400u 0.9 401u -0.9)
+vsettled settled 0 pulse(0 1 80u 0.1u 0.1u 19.8u 100u 5)
+
+* 1.944 nA is 3% of 0.81 * 8 * 10 nA.
+vbump bump 0 pwl(0 1.944n 100u 1.944n 101u 0 400u 0 401u -0.648n)
+ba 0 na i=80n*(2 + v(s1) + v(s2))
+vsa na 0 0
+bb 0 nb i=80n*(1 + (1 + v(s1))*(1 + v(s2))) + v(bump)
+vsb nb 0 0
+
+.control
+save i(vsa) i(vsb) v(s1) v(s2) v(settled)
+tran 1u 500u
+.include ../../benches/measure/core.spice
+.endc
+.end
