@@ -1,11 +1,12 @@
 KIT_XSCHEM := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
 KIT_MAGIC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
+PYTHON_EXE ?= python3
 CELLS := oravel_ref oravel_in oravel_core oravel_sub oravel_tia oravel_servo
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics rtl layout clean setup
+.PHONY: all netlists schematics rtl layout rules clean setup
 
 include rtl/rtl.mk
 all: setup netlists rtl layout
@@ -41,13 +42,17 @@ build/layout/oravel_core.gds: layout/oravel_core.tcl
 	magic -dnull -noconsole -rcfile $(KIT_MAGIC)/ihp-sg13g2.magicrc $< </dev/null >build/layout/magic.log 2>&1
 	test -s $@
 
+rules: build/layout/oravel_core.gds
+	$(PYTHON_EXE) layout/rules.py $<
+
 clean:
 	rm -rf build
 
 # TESTS
 .PHONY: test typical
-test: setup
+test: setup rules
 	tclsh tests/run_tests.tcl
+	$(PYTHON_EXE) tests/rules_tests.py
 
 # the typical-corner benches of the main figures, one after another
 TYPICAL := function static thd bw divider power startup
