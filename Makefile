@@ -6,7 +6,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics rtl layout rules clean setup
+.PHONY: all netlists schematics rtl layout rules picture clean setup
 
 include rtl/rtl.mk
 all: setup netlists rtl layout
@@ -44,6 +44,9 @@ build/layout/oravel_core.gds: layout/oravel_core.tcl
 
 rules: build/layout/oravel_core.gds
 	$(PYTHON_EXE) layout/rules.py $<
+
+picture: build/layout/oravel_core.gds
+	$(PYTHON_EXE) layout/picture.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/oravel_core_layout.png
 
 clean:
 	rm -rf build
