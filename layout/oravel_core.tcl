@@ -165,16 +165,16 @@ set unit 7.6
 set part 6.71
 set overlap 3.53
 set caps {
-    fg2 vb    fg4 n2    fg6 vb    fg5 n4
-    fg5 n6    fg2 n2    fg4 n4    fg6 n6
+    fg2 vb input    fg4 n2 input    fg6 vb input    fg5 n4 input
+    fg5 n6 input    fg2 n2 diode    fg4 n4 diode    fg6 n6 diode
 }
 set slots {}
 for {set number 0} {$number < 35} {incr number} { lappend slots {} }
 for {set pair 0} {$pair < 16} {incr pair} {
-    set cap [expr {$pair % 8}]
-    set size [expr {($cap >= 5 && $pair >= 8) ? $part : $unit}]
-    lset slots $pair [list {*}[lrange $caps [expr {2 * $cap}] [expr {2 * $cap + 1}]] $size]
-    lset slots [expr {34 - $pair}] [list {*}[lrange $caps [expr {2 * $cap}] [expr {2 * $cap + 1}]] $unit]
+    lassign [lrange $caps [expr {3 * ($pair % 8)}] [expr {3 * ($pair % 8) + 2}]] top bottom kind
+    set size [expr {($kind eq "diode" && $pair >= 8) ? $part : $unit}]
+    lset slots $pair [list $top $bottom $size]
+    lset slots [expr {34 - $pair}] [list $top $bottom $unit]
 }
 lset slots 16 [list fg2 vdd $overlap]
 lset slots 17 [list fg6 vdd $overlap]
