@@ -42,8 +42,8 @@ vs2 s2 0 pwl(0 0 {sweep+point} 0 {sweep+point+5u} 0.9 {sweep+2*point} 0.9 {sweep
 vsettled settled 0 pulse(0 1 {sweep+point-20u} 0.1u 0.1u 19.8u {point} 5)
 
 * DIODE FEEDS
-* Each receiver sinks K*(Ib + Iin) through its cascoded nMOS mirror. An AC run of oravel_in at
-* tt, low range, with its output held at 0.55 V gives 1.8 nS and 0.47 pF up to 3 kHz, so each
+* Each receiver sinks K*(Ib + Iin) through its cascoded nMOS mirror. The receiver's block bench
+* in_output (tt, low range, output held at 0.55 V) gives 1.8 nS and 0.47 pF up to 3 kHz, so each
 * feed is a Norton source with 550 Mohm and 0.47 pF. The resistor returns to vclamp, near the
 * nodes' own level, so that it adds no standing current.
 b2 n2 0 i={kgain*ib}
