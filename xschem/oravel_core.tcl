@@ -25,8 +25,9 @@ mos hv_pmos M5D vdd fg5 vdd vdd 240u 0.75u 16 "dummy, gives fg5 the load of a sh
 # Cin - C_GD (three units and a part-unit), with C_GD put back to vdd, so the diode's own
 # gate-drain capacitance completes its weight. C_GD is 19.3 fF, read from the extracted core:
 # 12.4 fF of overlap in the kit's model of the 240u/0.75u device as extracted (pre_layout=0, at
-# 80 nA), and 6.9 fF of wiring between its drain straps and its gate. The schematic's own
-# overlap estimate with pre_layout=1 is 40.6 fF, so the schematic alone is now slightly off.
+# 80 nA), and 6.9 fF of wiring between its drain straps and its gate. The schematic's devices
+# keep the kit's pre-layout overlap of 40.6 fF, so only the extracted core balances its diode
+# inputs, and the whole-circuit rows simulate the extracted core.
 foreach {name gate input} {C2B fg2 vb C4A fg4 n2 C6B fg6 vb C5A fg5 n4 C5B fg5 n6} {
     for {set unit 1} {$unit <= 4} {incr unit} { mim $name$unit $gate $input 7.6u 7.6u }
 }
