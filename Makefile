@@ -1,19 +1,21 @@
 KIT_XSCHEM := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
+KIT_MAGIC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
+PYTHON_EXE ?= python3
 CELLS := oravel_ref oravel_in oravel_den oravel_core oravel_sub oravel_tia oravel_servo
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics rtl clean setup
+.PHONY: all netlists schematics rtl layout rules picture clean setup
 
 include rtl/rtl.mk
-all: setup netlists rtl
+all: setup netlists rtl layout
 
 # tclsh and patch come from Debian where they are missing; the EDA tools must be installed
 setup:
 	@command -v tclsh >/dev/null && command -v patch >/dev/null || \
 		{ apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl patch; }
-	@for tool in signoff ngspice xschem iverilog vvp yosys openroad klayout; do \
+	@for tool in signoff ngspice xschem magic iverilog vvp yosys openroad klayout; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "setup: PDK_ROOT has no ihp-sg13g2" >&2; exit 1; }
 	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || { echo "setup: OpenROAD-flow-scripts not found" >&2; exit 1; }
@@ -31,13 +33,29 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
 
+# Magic reads commands from stdin after an error in the script, so stdin is closed and the
+# GDS is removed first to leave no stale layout behind a failure
+layout: build/layout/oravel_core.gds
+build/layout/oravel_core.gds: layout/oravel_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(KIT_MAGIC)/ihp-sg13g2.magicrc $< </dev/null >build/layout/magic.log 2>&1
+	test -s $@
+
+rules: build/layout/oravel_core.gds
+	$(PYTHON_EXE) layout/rules.py $<
+
+picture: build/layout/oravel_core.gds
+	$(PYTHON_EXE) layout/picture.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/oravel_core_layout.png
+
 clean:
 	rm -rf build
 
 # TESTS
 .PHONY: test typical
-test: setup
+test: setup rules
 	tclsh tests/run_tests.tcl
+	$(PYTHON_EXE) tests/rules_tests.py
 
 # the typical-corner benches of the main figures, one after another
 TYPICAL := function static thd bw divider power startup
