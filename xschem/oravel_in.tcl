@@ -50,9 +50,8 @@ mos lv_pmos MC top gate x vdd 4u 1u 1 "common gate, holds x at vmid"
 # so K is 8 or 2 and the core runs at 8 x 10 nA either way. Thin-oxide units keep d near 0.2 V,
 # where thick-oxide ones needed 0.53 V at ss_cold and the high range and left the pin device no
 # headroom under vmid. The thin-oxide current rises 14% from 0.15 V to 0.45 V of drain, so every
-# unit sits under a cascode whose gate is the top of a stacked diode, which puts all unit drains
-# at the level of d. Units out of use are switched at the gate so that they do not load d, whose
-# pole at the trough of the signal sets much of the THD. The gate switches pass only a DC level
+# unit sits under a cascode. The input side's cascode is a diode stacked on d. Units out of use
+# are switched at the gate so that they do not load d, whose pole at the trough of the signal sets much of the THD. The gate switches pass only a DC level
 # and are thick-oxide, because thin-oxide ones leaked nA from d at ff_hot.
 inverter XIR range range_n vdd vss
 inverter XIC copy_en copy_en_n vdd vss
@@ -69,7 +68,19 @@ for {set i 2} {$i <= 4} {incr i} {
 for {set i 1} {$i <= 8} {incr i} {
     mos lv_nmos MO$i cascode d vss vss 2u 20u 1 "output unit"
 }
-mos lv_nmos MKO out top cascode vss 80u 0.5u 1 "output cascode, eight times MKI"
+mos lv_nmos MKO out regulated cascode vss 40u 0.25u 1 "output cascode, short for a small gate under regulation"
+
+# OUTPUT CASCODE REGULATION
+# A diode-biased cascode left the output units' drains 50 to 70 mV above d at every corner,
+# because the output cascode works at a much larger drain voltage than the diode. The units
+# then carried 2.5 to 3.8% more than the input unit. A small amplifier holds their drains at d
+# instead, and the output cascode's DIBL no longer matters.
+mos lv_pmos MGT gtail pbias vdd vdd 0.4u 20u 1 "tail, I0/5 by W/L"
+mos lv_pmos MGA gmid d gtail vdd 2u 2u 1 "input pair, senses d"
+mos lv_pmos MGB regulated cascode gtail vdd 2u 2u 1 "input pair, senses the output units' drains"
+mos lv_nmos MGLA gmid gmid vss vss 0.5u 20u 1 "mirror load, long so its diode stays out of triode at ff_hot"
+mos lv_nmos MGLB regulated gmid vss vss 0.5u 20u 1 "mirror load"
+mim CGR regulated vss 8u 8u "96 fF, dominant pole of the regulation loop"
 
 # DIVIDER COPY
 # The copy has as many units as the input side, so it carries Id plus the standing bias in
