@@ -85,7 +85,14 @@ Receiver
 - **Denominator receiver without standing bias.** Following the plan, the first oravel_den had
   no standing bias. Its diode current was then K'*Ib against the signal receivers' (2K'-K)*Ib,
   so the K mirror error above became a term linear in each input: function 6.6% FS at tt. The
-  standing bias and its return were put back, with units of four times the area (4u/40u).
+  standing bias and its return were put back, with units of four times the area (4u/40u), and
+  function read 4.5% FS. Its return then cost 0.11 uW, and the power bench read 1.54 uW at tt.
+- **K mirror error at its cause.** Drain ammeters at all three corners gave output units 2.1 to
+  3.8% above the input unit, with their drains 50 to 70 mV above d. The diode-biased output
+  cascode works at a far larger drain voltage than its diode and sits lower on its gate. The
+  output cascode's gate is now driven by a small amplifier (I0/5) that holds the units' drains
+  at d. With that, the denominator receiver drops its standing bias again: function at tt read
+  2.3% FS on the extracted core and power 1.40 uW.
 - **Idle divider copy units leaking.** The divider read 50% at tt. A 4u/40u sg13_lv_nmos copy
   unit with its gate at 0 V carries 0.2 nA at tt, and three idle high-range units added 8% to
   the pden feed in divider mode. They are cut at the drain, and the divider read 17% and then,
