@@ -102,3 +102,79 @@ in ``signoff/pending``.
      - pd clears ready and sets a reset-pending flag without a clock, and only a completed
        sequence clears it; ready is low while range or div differs from its latched value
      - logic bench, both cases with clk stopped
+   * - 15
+     - Feedthrough 27.8% FS at mean plus 3 sigma (ss_cold): the bias mismatch of each channel
+       against the denominator, times the other input; matching alone would need four times the
+       core's area
+     - Blocks feedthrough
+     - Offset nulls at each reset: a chopped test current of +-Ib/2 in one channel while the
+       servo trims the other channel's input offset, then the mirror case
+     - feedthrough bench, 30 samples at ss_cold; ``make feedthrough-breakdown``
+   * - 16
+     - At ff_hot the receivers sank about 10 nA more than intended at the origin: function 15%,
+       static 16% FS
+     - Blocks function and static
+     - Leakage rule for thin-oxide devices. The measured causes were a mirror error, not leakage:
+       the output units' drains 50 to 90 mV above d, and the pin amplifier's thin-oxide load out
+       of saturation. Regulated output cascode, thick-oxide amplifier loads
+     - static bench at ff_hot; drain ammeters in doc/failures.rst
+   * - 17
+     - Divider 24.8% at tt and 116% at ff_hot: the denominator copy does not track Id
+     - Blocks divider
+     - The denominator receiver is its own cell (oravel_den) without standing bias, and its idle
+       copy units are cut at the drain (each leaked 0.2 nA at tt)
+     - divider bench, every corner
+   * - 18
+     - THD 2.94% at ss_cold, bw_high 31.8 kHz at ss_cold, no crossing found at ff_hot
+     - Blocks thd, bw_high, bw_low
+     - THD: node probes first, then K = 8 and a short output cascode; bandwidth: burst
+       frequencies up to 60 kHz (low) and 150 kHz (high)
+     - thd and bw benches, every corner; node probes in doc/failures.rst
+   * - 19
+     - Node B does not regulate at 450 nA at ss_cold (stacked diodes under vmid); the servo loop
+       has 25 degrees at ss_cold; the stability figure is withheld at two corners
+     - Blocks stability, risks static
+     - Wide-swing cascode with its own bias in the subtractor; the servo compensated for each of
+       its loops
+     - stability bench, a figure at every corner
+   * - 20
+     - A common gain deficit of about 3.5% at tt in all four quadrants
+     - Risks static and function
+     - Found at its cause: the K mirror's output units 2.5% above the input unit, turned into a DC
+       error by the standing bias, and the core's predistortion residual at (+0.9, +0.9) Ib
+     - function and static benches, every corner
+   * - 21
+     - Schematics simulated without estimated wire loads
+     - Weakens verification
+     - Named wire-load capacitors in every schematic leaf; the drawn core carries its extraction
+     - every bench on the schematic
+   * - 22
+     - No noise bench: .noise has no operating point for a floating gate
+     - Leaves dynamic_range unmeasured
+     - After the transient reset each gate and hold is tied through 1 Tohm to a source at its
+       read voltage, then .op and .noise, said so in the bench
+     - noise bench at tt
+   * - 23
+     - Drift 0.96% FS at ss, 70 C, against 1% before layout; drift_1s 18% FS on no list
+     - Risks drift on the extracted core
+     - Target 0.5% on the schematic; the stretch row listed while unmet
+     - drift and drift_long benches at ss and ff, 70 C
+   * - 24
+     - A one-sided null cannot settle at ss_cold: its loop gain follows the untrimmed other
+       channel
+     - Blocks feedthrough
+     - Chopped test current with the servo's sign following it, servo tail raised during the
+       trim nulls, 32 cycles each, holds of at least 9.4 pF, trims zeroed at each FG reset
+     - feedthrough bench; stability bench prints the trim loops
+   * - 25
+     - The denominator receiver's bias error (sigma about 5.8% of Ib) and the K ratios stay as
+       the product's gain error after the nulls
+     - Weakens accuracy over mismatch, risks divider
+     - The denominator receiver has units of four times the area and no standing bias
+     - 30-sample function run at ss_cold, gain sigma in the README
+   * - 26
+     - THD: the K mirror's input at index 0.45 and the M4 diode node at index 0.9 near 84 kHz
+     - Blocks thd
+     - Node probes first (recorded in doc/failures.rst). K = 8 with R near 3.1 Mohm; the return
+       units stay on n4 (off it they shifted K by 3%); the output cascode's gate line shortened
+     - thd bench, every corner
