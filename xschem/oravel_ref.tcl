@@ -214,4 +214,16 @@ buffer CLAMP clamp_$clamp_tap vclamp 2u 2u 100u 2 3 26u {
     "small, to limit its kick on the tap" "about I0/4 by L" "3 units for 100 nA" "1 pF each, stable into 20 pF"
 }
 
+# WIRE LOADS
+# Bias and reference lines run to every block, so they carry more than the local nets.
+foreach {net femtofarads} {nbias 30 pbias 30 pden 30 vmid 30 vclamp 20 vrst 20 ibout 10} {
+    wire_load $net $femtofarads "wire load, estimated, line to the other blocks"
+}
+foreach net {core_source start_sense start_gate ncascode ib_p ib_n ib_n_cascode mid_tap} {
+    wire_load $net 3
+}
+foreach net {MID_pgate MID_ngate CLAMP_pgate CLAMP_ngate} {
+    wire_load $net 3
+}
+
 done

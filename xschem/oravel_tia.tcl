@@ -80,4 +80,15 @@ mim CFL cf_switch vout 29.8u 29.8u "1.33 pF added at the low range, R*Cf pole ab
 # CF SWITCH
 tgate SCF cf_switch inn low_range range vdd vss 1u 0.5u
 tgate SCP cf_switch vout range low_range vdd vss 1u 0.5u
+
+# WIRE LOADS
+# Node A runs from the core past the subtractor to the TIA, the longest analog line in the IP.
+wire_load inn 30 "wire load, estimated, node A from the core and the subtractor"
+wire_load vout 20 "wire load, estimated, output line to the pin"
+foreach net {tail inner_minus inner_plus mirror stage1 source_cascode input_cascode} {
+    wire_load $net 3
+}
+for {set i 1} {$i <= 5} {incr i} {
+    wire_load feedback$i 2 "wire load, estimated, tap of the resistor string"
+}
 done

@@ -135,3 +135,9 @@ proc tgate {instance a b control control_n supply ground {w 0.5u} {l 0.5u}} {
     mos lv_nmos ${instance}n $a $control $b $ground $w $l 1 "mid-rail switch"
     mos lv_pmos ${instance}p $a $control_n $b $supply $w $l 1 "mid-rail switch"
 }
+
+# estimated wire load of a net to vss, a square cap_cmim of about the given capacitance
+proc wire_load {net femtofarads {note "wire load, estimated"}} {
+    set side [format %.2fu [expr {sqrt($femtofarads / 1.5)}]]
+    mim CW_$net $net vss $side $side $note
+}
