@@ -36,6 +36,10 @@ set expected {
     bw_missing_high.log       bw_high_khz         fail   0
     bw_garbled.log            bw_low_khz          fail   0
     bw_no_crossing.log        bw_low_khz          fail   0
+    noise_resistor.sp         dr_db               80.897 0.01
+    noise_resistor.sp         noise_uv            12.810 0.005
+    noise_no_ib.sp            dr_db               fail   0
+    noise_no_analysis.sp      dr_db               fail   0
 }
 
 # RUNS
@@ -47,7 +51,7 @@ proc run_case {cases bandwidth file} {
         set code [catch {exec tclsh $bandwidth $path 2>@1} output]
     } else {
         set code [catch {exec -ignorestderr ngspice -b $path 2>@1} output]
-        if {[regexp -line {^\s*(Error|ERROR)\b|failed!} $output]} { set code 1 }
+        if {[regexp -line {^\s*(Error|ERROR)\y|failed!} $output]} { set code 1 }
     }
     return [list $code $output]
 }
