@@ -53,3 +53,42 @@ meas tran shigh80 integ sine from=6046.1u to=6083.6u
 meas tran chigh80 integ cosine from=6046.1u to=6083.6u
 let gain_high_80khz = 2 * sqrt(shigh80^2 + chigh80^2) / (37.500e-6 * 0.05 * step_high)
 echo "gain_high_80khz = $&gain_high_80khz"
+
+* BURSTS FROM READY
+* Their windows count from the ready times that the deck passes as ready_low and ready_high.
+let burst_start = ready_low + 1603.1e-6
+let window_start = burst_start + 44.4444e-6
+let window_end = burst_start + 111.1111e-6
+let sine = out * sin(2 * pi * 45e3 * (time - burst_start))
+let cosine = out * cos(2 * pi * 45e3 * (time - burst_start))
+meas tran slow45 integ sine from=$&window_start to=$&window_end
+meas tran clow45 integ cosine from=$&window_start to=$&window_end
+let gain_low_45khz = 2 * sqrt(slow45^2 + clow45^2) / (66.6667e-6 * 0.05 * step_low)
+echo "gain_low_45khz = $&gain_low_45khz"
+let burst_start = ready_low + 1734.2e-6
+let window_start = burst_start + 33.3333e-6
+let window_end = burst_start + 83.3333e-6
+let sine = out * sin(2 * pi * 60e3 * (time - burst_start))
+let cosine = out * cos(2 * pi * 60e3 * (time - burst_start))
+meas tran slow60 integ sine from=$&window_start to=$&window_end
+meas tran clow60 integ cosine from=$&window_start to=$&window_end
+let gain_low_60khz = 2 * sqrt(slow60^2 + clow60^2) / (50.0000e-6 * 0.05 * step_low)
+echo "gain_low_60khz = $&gain_low_60khz"
+let burst_start = ready_high + 803.6e-6
+let window_start = burst_start + 18.1818e-6
+let window_end = burst_start + 45.4545e-6
+let sine = out * sin(2 * pi * 110e3 * (time - burst_start))
+let cosine = out * cos(2 * pi * 110e3 * (time - burst_start))
+meas tran shigh110 integ sine from=$&window_start to=$&window_end
+meas tran chigh110 integ cosine from=$&window_start to=$&window_end
+let gain_high_110khz = 2 * sqrt(shigh110^2 + chigh110^2) / (27.2727e-6 * 0.05 * step_high)
+echo "gain_high_110khz = $&gain_high_110khz"
+let burst_start = ready_high + 869.1e-6
+let window_start = burst_start + 13.3333e-6
+let window_end = burst_start + 33.3333e-6
+let sine = out * sin(2 * pi * 150e3 * (time - burst_start))
+let cosine = out * cos(2 * pi * 150e3 * (time - burst_start))
+meas tran shigh150 integ sine from=$&window_start to=$&window_end
+meas tran chigh150 integ cosine from=$&window_start to=$&window_end
+let gain_high_150khz = 2 * sqrt(shigh150^2 + chigh150^2) / (20.0000e-6 * 0.05 * step_high)
+echo "gain_high_150khz = $&gain_high_150khz"
