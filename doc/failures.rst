@@ -120,6 +120,21 @@ Subtractor
 - **Triode mirror.** sg13_lv_nmos at W/L 10 carried 120 nA at 48 mV of gate voltage, so the
   diode and its copy worked in triode. The units are 4u/40u, at about 0.25 V.
 
+- **Stacked diodes at ss_cold.** The stability bench found node B 77.5 mV off vmid at 450 nA
+  at ss_cold, because the diode stack needed 0.61 V under vmid = 0.54 V. The common-gate pMOS
+  now sits in its own well over a self-cascode mirror (4u/40u under 16u/8u on one gate), and
+  node B sits 0.96 mV off with 69.9 deg of margin.
+- **Self-cascode copy error.** With 8u/4u top units the copy was 1 to 6% off through the drain
+  levels, and function at tt read 5.3% FS. Longer tops and an output cascode on vmid bring the
+  change of the copy error over the sweep to 0.9% FS at ss_cold.
+- **Amplifier loads leaking at ff_hot.** 2u/4u thin-oxide mirror loads leaked 4.3 nA against
+  the 10 nA they carry, and node B sat 19 mV low. They are now 1u/20u.
+- **Node B loop margin.** 48.5 deg at 60 nA with 0.1 pF of compensation; 0.29 pF gives 69.9 deg.
+- **Long top units against the leakage rule.** The 16u/8u top units and the output cascode each
+  carry about 58 nA at ff_hot with zero gate drive, against at least 80 nA carried, which is
+  under the rule's factor of ten. They are series devices, so no current bypasses the mirror.
+  A cascode on its own bias line did not fit at ff_hot and would add power, so this stands.
+
 Servo
 -----
 
@@ -143,7 +158,16 @@ Benches
   given number of pulses (42 s).
 - **Convergence after power-down at ff_hot.** The function bench stops with "timestep too
   small" at vmid 45 us after pd falls at ff_hot. Tighter abstol and vntol let it finish
-  (14.9% FS) but took 2 min 43 s, over the limit for one bench, so they are not set. Open.
+  (14.9% FS) but took 2 min 43 s, over the limit for one bench, so they are not set. With
+  the receivers' pins held at vmid by thick-oxide amplifier loads, the same bench finishes at
+  ff_hot without them (6.1% FS before the offset nulls).
+- **Error lines unseen by the test runner.** The runner's pattern used ``\b``, which is a
+  backspace in Tcl, so ngspice's ``Error`` lines never matched and the cases that must fail
+  failed only through a missing figure. It now uses ``\y``.
+- **Noise operating point.** The supply ramp put vdd at 0 V at the ``op``, and ties of 1 Tohm or
+  10 Gohm did not converge (Newton, gmin and source stepping and the transient op all failed).
+  The supply is altered to its final value, the control lines are tied through 1 ohm, and the
+  gates and holds through noiseless 1 Gohm ties.
 
 Open limits
 -----------

@@ -74,8 +74,8 @@ for {set i 1} {$i <= 6} {incr i} {
     set minus [expr {$i == 6 ? "inn" : "feedback$i"}]
     rhigh RF$i $plus $minus vss 0.5u 160u "520 kohm of the 3.1 Mohm string, narrow for low parasitics"
 }
-mim CF inn vout 20.8u 20.8u "0.65 pF, R*Cf pole above 60 kHz at ss_cold"
-mim CFL cf_switch vout 29.8u 29.8u "1.33 pF added at the low range, R*Cf pole above 18 kHz at ss_cold"
+mim CF inn vout 17.3u 17.3u "0.45 pF, R*Cf pole near 80 kHz at ss_cold, above the receiver and n4 poles"
+mim CFL cf_switch vout 31.9u 31.9u "1.53 pF added at the low range, R*Cf pole above 18 kHz at ss_cold"
 
 # CF SWITCH
 tgate SCF cf_switch inn low_range range vdd vss 1u 0.5u
