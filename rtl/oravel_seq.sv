@@ -15,6 +15,13 @@ module oravel_seq (
   output logic rst_line,
   output logic hold,
   output logic nulling,   // the null pin, as null is a keyword
+  output logic inject_x,  // test current in the x receiver
+  output logic inject_y,  // test current in the y receiver
+  output logic chop,      // test current sign, high for +Ib/2
+  output logic drive_y,   // servo output on the y trim
+  output logic tie_y,     // y trim output midpoint held
+  output logic drive_x,   // servo output on the x trim
+  output logic tie_x,     // x trim output midpoint held
   output logic range_q,
   output logic div_q,
   output logic ready
@@ -23,17 +30,22 @@ module oravel_seq (
   // Phase lengths in cycles
   localparam int WARMUP_CYCLES = 17;
   localparam int RESET_CYCLES  = 32;
+  localparam int NULL_CYCLES   = 32;
   localparam int SETTLE_CYCLES = 4;
 
   // States
-  localparam logic [2:0] WARMUP  = 3'd0;
-  localparam logic [2:0] RESET   = 3'd1;
-  localparam logic [2:0] FREEZE  = 3'd2;
-  localparam logic [2:0] ISOLATE = 3'd3;
-  localparam logic [2:0] HOLD    = 3'd4;
-  localparam logic [2:0] SETTLE  = 3'd5;
-  localparam logic [2:0] READY   = 3'd6;
-  localparam logic [2:0] REENTER = 3'd7;
+  localparam logic [3:0] WARMUP   = 4'd0;
+  localparam logic [3:0] RESET    = 4'd1;
+  localparam logic [3:0] FREEZE   = 4'd2;
+  localparam logic [3:0] ISOLATE  = 4'd3;
+  localparam logic [3:0] HOLD     = 4'd4;
+  localparam logic [3:0] NULL_Y   = 4'd5;
+  localparam logic [3:0] FREEZE_Y = 4'd6;
+  localparam logic [3:0] NULL_X   = 4'd7;
+  localparam logic [3:0] FREEZE_X = 4'd8;
+  localparam logic [3:0] SETTLE   = 4'd9;
+  localparam logic [3:0] READY    = 4'd10;
+  localparam logic [3:0] REENTER  = 4'd11;
 
   // CLEAR AND ENABLE
   logic power_clear;
@@ -81,8 +93,8 @@ module oravel_seq (
   assign request_edge = request_stage[1] && !request_stage[2];
 
   // NEXT STATE
-  logic [2:0] state;
-  logic [2:0] state_next;
+  logic [3:0] state;
+  logic [3:0] state_next;
   logic [4:0] count;
   logic [4:0] count_next;
   logic       pending;
@@ -108,7 +120,15 @@ module oravel_seq (
           else count_next = count + 5'd1;
         FREEZE:  state_next = ISOLATE;
         ISOLATE: state_next = HOLD;
-        HOLD:    state_next = SETTLE;
+        HOLD:    state_next = NULL_Y;
+        NULL_Y:
+          if (count == 5'(NULL_CYCLES - 1)) state_next = FREEZE_Y;
+          else count_next = count + 5'd1;
+        FREEZE_Y: state_next = NULL_X;
+        NULL_X:
+          if (count == 5'(NULL_CYCLES - 1)) state_next = FREEZE_X;
+          else count_next = count + 5'd1;
+        FREEZE_X: state_next = SETTLE;
         SETTLE:
           if (count == 5'(SETTLE_CYCLES - 1)) state_next = READY;
           else count_next = count + 5'd1;
@@ -116,6 +136,7 @@ module oravel_seq (
         REENTER:
           if (pending) state_next = WARMUP;
           else state_next = RESET;
+        default: state_next = REENTER;
       endcase
   end
 
@@ -141,23 +162,52 @@ module oravel_seq (
   // OUTPUT REGISTERS
   logic switch_set;
   logic ready_q;
+  logic released;
+  logic nulls;
+  logic chop_next;
+  logic chop_phase;
+
+  assign released = state_next == SETTLE || state_next == READY;
+  assign nulls    = state_next == NULL_Y || state_next == FREEZE_Y
+                 || state_next == NULL_X || state_next == FREEZE_X;
+
+  // The test current flips every two cycles from the start of each null and keeps its last
+  // sign through the freeze, so no output step coincides with the servo switch opening.
+  assign chop_phase = count_next[1];
+
+  always_comb
+    if (state_next == NULL_Y || state_next == NULL_X) chop_next = !chop_phase;
+    else if (state_next == FREEZE_Y || state_next == FREEZE_X) chop_next = chop;
+    else chop_next = 1'b0;
 
   always_ff @(posedge clk or posedge core_clear)
     if (core_clear) begin
-      mute    <= 1'b1;
-      clamp   <= 1'b1;
-      nulling <= 1'b1;
-      hold    <= 1'b0;
-      ready_q <= 1'b0;
+      mute     <= 1'b1;
+      clamp    <= 1'b1;
+      hold     <= 1'b0;
+      inject_x <= 1'b0;
+      inject_y <= 1'b0;
+      chop     <= 1'b0;
+      drive_y  <= 1'b0;
+      tie_y    <= 1'b0;
+      drive_x  <= 1'b0;
+      tie_x    <= 1'b0;
+      ready_q  <= 1'b0;
     end else begin
-      mute    <= state_next != SETTLE && state_next != READY;
-      clamp   <= state_next != SETTLE && state_next != READY;
-      nulling <= state_next == WARMUP || state_next == RESET;
-      hold    <= state_next == HOLD || state_next == SETTLE || state_next == READY;
-      ready_q <= state_next == READY;
+      mute     <= !released;
+      clamp    <= !released && !nulls;
+      hold     <= state_next == HOLD || nulls || released;
+      inject_x <= state_next == NULL_Y || state_next == FREEZE_Y;
+      inject_y <= state_next == NULL_X || state_next == FREEZE_X;
+      chop     <= chop_next;
+      drive_y  <= state_next == NULL_Y;
+      tie_y    <= state_next == NULL_X || state_next == FREEZE_X || released;
+      drive_x  <= state_next == NULL_X;
+      tie_x    <= state_next == HOLD || state_next == NULL_Y || released;
+      ready_q  <= state_next == READY;
     end
 
-  // Reset switches
+  // Reset switches and the servo's drive of M5's line
   // A clear sets them only once hold has opened, to break before make without a clock.
   assign switch_set = core_clear && !hold;
 
@@ -165,9 +215,11 @@ module oravel_seq (
     if (switch_set) begin
       rst_fg   <= 1'b1;
       rst_line <= 1'b1;
+      nulling  <= 1'b1;
     end else begin
       rst_fg   <= state_next == WARMUP || state_next == RESET;
       rst_line <= state_next == WARMUP || state_next == RESET || state_next == FREEZE;
+      nulling  <= state_next == WARMUP || state_next == RESET;
     end
 
   // READY

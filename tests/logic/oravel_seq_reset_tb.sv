@@ -5,7 +5,7 @@ module oravel_seq_reset_tb;
   localparam realtime PERIOD = 30517.578;
   localparam realtime HALF_PERIOD = PERIOD / 2;
   localparam int TRIALS = 64;
-  localparam int RUN_CYCLES = 80;
+  localparam int RUN_CYCLES = 180;
 
   logic clk = 1'b0;
   logic clock_run = 1'b1;
@@ -15,7 +15,8 @@ module oravel_seq_reset_tb;
   logic range = 1'b0;
   logic div = 1'b0;
   logic en, mute, clamp, rst_fg, rst_line, hold, nulling, range_q, div_q, ready;
-  logic [9:0] outputs;
+  logic inject_x, inject_y, chop, drive_y, tie_y, drive_x, tie_x;
+  logic [16:0] outputs;
 
   int unknowns = 0;
   int samples = 0;
@@ -23,7 +24,8 @@ module oravel_seq_reset_tb;
 
   oravel_seq dut (.*);
 
-  assign outputs = {en, mute, clamp, rst_fg, rst_line, hold, nulling, range_q, div_q, ready};
+  assign outputs = {en, mute, clamp, rst_fg, rst_line, hold, nulling, inject_x, inject_y, chop,
+                    drive_y, tie_y, drive_x, tie_x, range_q, div_q, ready};
 
   initial forever begin
     #(HALF_PERIOD);
@@ -55,6 +57,13 @@ module oravel_seq_reset_tb;
       dut.clamp = 'x;
       dut.nulling = 'x;
       dut.hold = 'x;
+      dut.inject_x = 'x;
+      dut.inject_y = 'x;
+      dut.chop = 'x;
+      dut.drive_y = 'x;
+      dut.tie_y = 'x;
+      dut.drive_x = 'x;
+      dut.tie_x = 'x;
       dut.ready_q = 'x;
       dut.rst_fg = 'x;
       dut.rst_line = 'x;
@@ -73,6 +82,13 @@ module oravel_seq_reset_tb;
       dut.clamp = $urandom;
       dut.nulling = $urandom;
       dut.hold = $urandom;
+      dut.inject_x = $urandom;
+      dut.inject_y = $urandom;
+      dut.chop = $urandom;
+      dut.drive_y = $urandom;
+      dut.tie_y = $urandom;
+      dut.drive_x = $urandom;
+      dut.tie_x = $urandom;
       dut.ready_q = $urandom;
       dut.rst_fg = $urandom;
       dut.rst_line = $urandom;
