@@ -18,6 +18,7 @@ module oravel_seq (
   output logic inject_x,  // test current in the x receiver
   output logic inject_y,  // test current in the y receiver
   output logic chop,      // test current sign, high for +Ib/2
+  output logic blank,     // servo input shorted while vout settles after a flip
   output logic drive_y,   // servo output on the y trim
   output logic tie_y,     // y trim output midpoint held
   output logic drive_x,   // servo output on the x trim
@@ -166,14 +167,17 @@ module oravel_seq (
   logic nulls;
   logic chop_next;
   logic chop_phase;
+  logic flip_cycle;
 
   assign released = state_next == SETTLE || state_next == READY;
   assign nulls    = state_next == NULL_Y || state_next == FREEZE_Y
                  || state_next == NULL_X || state_next == FREEZE_X;
 
   // The test current flips every two cycles from the start of each null and keeps its last
-  // sign through the freeze, so no output step coincides with the servo switch opening.
+  // sign through the freeze, so no output step coincides with the servo switch opening. vout
+  // takes about 30 us to settle after a flip, so the servo integrates only in the second cycle.
   assign chop_phase = count_next[1];
+  assign flip_cycle = !count_next[0];
 
   always_comb
     if (state_next == NULL_Y || state_next == NULL_X) chop_next = !chop_phase;
@@ -188,6 +192,7 @@ module oravel_seq (
       inject_x <= 1'b0;
       inject_y <= 1'b0;
       chop     <= 1'b0;
+      blank    <= 1'b0;
       drive_y  <= 1'b0;
       tie_y    <= 1'b0;
       drive_x  <= 1'b0;
@@ -200,6 +205,7 @@ module oravel_seq (
       inject_x <= state_next == NULL_Y || state_next == FREEZE_Y;
       inject_y <= state_next == NULL_X || state_next == FREEZE_X;
       chop     <= chop_next;
+      blank    <= (state_next == NULL_Y || state_next == NULL_X) && flip_cycle;
       drive_y  <= state_next == NULL_Y;
       tie_y    <= state_next == NULL_X || state_next == FREEZE_X || released;
       drive_x  <= state_next == NULL_X;

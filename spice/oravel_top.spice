@@ -1,8 +1,8 @@
 .subckt oravel_top vdd vss iin1 iin2 iden vout vmid ibout clk rst_n fg_reset pd range div ready
 
 * SEQUENCER
-xseq vdd vss clk rst_n fg_reset pd range div en mute clamp rst_fg rst_line hold nulling range_q div_q
-+ ready oravel_seq_cosim
+xseq vdd vss clk rst_n fg_reset pd range div en mute clamp rst_fg rst_line hold nulling
++ inject_x inject_y chop blank drive_y tie_y drive_x tie_x range_q div_q ready oravel_seq_cosim
 
 * COMPLEMENTS
 * The reset switches are pMOS, closed while their line is low.
@@ -17,9 +17,12 @@ xref vdd vss en range_q div_q vmid vclamp vrst nbias pbias pden ibout oravel_ref
 * RECEIVERS
 * The denominator receiver takes its pin only in divider mode. In multiplier mode it is muted
 * and adds Ib, so it drives M2 with K*Ib, and its copy output feeds pden only in divider mode.
-xin1 vdd vss vmid iin1 n4 pden pden pbias range_q mute vdd vss oravel_in
-xin2 vdd vss vmid iin2 n6 pden pden pbias range_q mute vdd vss oravel_in
-xden vdd vss vmid iden n2 pden pden pbias range_q div_n div_n div_q oravel_in
+* The x receiver takes the test current during the y null and carries the x trim.
+xin1 vdd vss vmid iin1 n4 pden pden pbias range_q mute vdd vss inject_x chop trim_x vrst rst_fg_n
++ rst_line_n hold_n oravel_in
+xin2 vdd vss vmid iin2 n6 pden pden pbias range_q mute vdd vss inject_y chop trim_y vrst rst_fg_n
++ rst_line_n hold_n oravel_in
+xden vdd vss vmid iden n2 pden pden pbias range_q div_n div_n div_q vss vss trim_den vrst rst_fg_n rst_line_n hold_n oravel_in
 
 * CORE
 xcore vdd vss vclamp vclamp vrst vnull n2 n4 n6 nodea nodeb clamp rst_fg_n rst_line_n hold_n
@@ -28,6 +31,7 @@ xcore vdd vss vclamp vclamp vrst vnull n2 n4 n6 nodea nodeb clamp rst_fg_n rst_l
 * OUTPUT PATH
 xsub vdd vss vmid pbias nodeb nodea oravel_sub
 xtia vdd vss en range_q nbias pbias vmid nodea vout oravel_tia
-xservo vdd vss nulling vmid vout vrst nbias vnull oravel_servo
+xservo vdd vss nulling vmid vout vrst nbias vnull hold_n chop blank drive_y tie_y drive_x tie_x
++ trim_y trim_x oravel_servo
 
 .ends oravel_top

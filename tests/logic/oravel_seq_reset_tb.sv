@@ -15,8 +15,8 @@ module oravel_seq_reset_tb;
   logic range = 1'b0;
   logic div = 1'b0;
   logic en, mute, clamp, rst_fg, rst_line, hold, nulling, range_q, div_q, ready;
-  logic inject_x, inject_y, chop, drive_y, tie_y, drive_x, tie_x;
-  logic [16:0] outputs;
+  logic inject_x, inject_y, chop, blank, drive_y, tie_y, drive_x, tie_x;
+  logic [17:0] outputs;
 
   int unknowns = 0;
   int samples = 0;
@@ -25,7 +25,7 @@ module oravel_seq_reset_tb;
   oravel_seq dut (.*);
 
   assign outputs = {en, mute, clamp, rst_fg, rst_line, hold, nulling, inject_x, inject_y, chop,
-                    drive_y, tie_y, drive_x, tie_x, range_q, div_q, ready};
+                    blank, drive_y, tie_y, drive_x, tie_x, range_q, div_q, ready};
 
   initial forever begin
     #(HALF_PERIOD);
@@ -60,6 +60,7 @@ module oravel_seq_reset_tb;
       dut.inject_x = 'x;
       dut.inject_y = 'x;
       dut.chop = 'x;
+      dut.blank = 'x;
       dut.drive_y = 'x;
       dut.tie_y = 'x;
       dut.drive_x = 'x;
@@ -85,6 +86,7 @@ module oravel_seq_reset_tb;
       dut.inject_x = $urandom;
       dut.inject_y = $urandom;
       dut.chop = $urandom;
+      dut.blank = $urandom;
       dut.drive_y = $urandom;
       dut.tie_y = $urandom;
       dut.drive_x = $urandom;

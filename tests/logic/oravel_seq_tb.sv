@@ -42,7 +42,7 @@ module oravel_seq_tb;
   logic range = 1'b0;
   logic div = 1'b0;
   logic en, mute, clamp, rst_fg, rst_line, hold, nulling, range_q, div_q, ready;
-  logic inject_x, inject_y, chop, drive_y, tie_y, drive_x, tie_x;
+  logic inject_x, inject_y, chop, blank, drive_y, tie_y, drive_x, tie_x;
 
   int failures = 0;
   int checks = 0;
@@ -85,6 +85,8 @@ module oravel_seq_tb;
     if (expected != NULLING_Y && expected != NULLING_X && expected != FROZEN_Y
         && expected != FROZEN_X)
       check(chop === 1'b0, {phase, ": chop low outside the nulls"});
+    if (expected != NULLING_Y && expected != NULLING_X)
+      check(blank === 1'b0, {phase, ": blank low outside the nulls"});
   endtask
 
   task automatic expect_cleared(input string phase);
@@ -120,7 +122,8 @@ module oravel_seq_tb;
   endtask
 
   // One null of NULL_CYCLES edges and its freeze. The test current's sign is + + - - from the
-  // first edge and stays at its last value through the freeze.
+  // first edge and stays at its last value through the freeze. The servo input is blanked in
+  // the first cycle after each flip.
   task automatic expect_null(input logic [12:0] nulling_state, input logic [12:0] frozen_state,
                              input string name);
     int cycles;
@@ -129,6 +132,7 @@ module oravel_seq_tb;
       next_edge();
       expect_state(nulling_state, name);
       check(chop === !cycle[1], $sformatf("%s: chop %b in cycle %0d", name, chop, cycle));
+      check(blank === !cycle[0], $sformatf("%s: blank %b in cycle %0d", name, blank, cycle));
       cycles++;
     end
     next_edge();
@@ -341,7 +345,7 @@ module oravel_seq_tb;
   end
 
   always @(nulling or hold or drive_y or tie_y or drive_x or tie_x or inject_x or inject_y
-           or chop or mute or clamp or ready)
+           or chop or blank or mute or clamp or ready)
     if (armed) begin
       #0.5;
       check(!(nulling === 1'b1 && hold === 1'b1), "null and hold never closed together");
@@ -354,6 +358,7 @@ module oravel_seq_tb;
       check(!((inject_x === 1'b1 || inject_y === 1'b1) && (mute !== 1'b1 || clamp !== 1'b0)),
             "a test current flows only with the inputs muted and the clamps open");
       check(!(chop === 1'b1 && inject_x !== 1'b1 && inject_y !== 1'b1), "chop only with a test current");
+      check(!(blank === 1'b1 && drive_x !== 1'b1 && drive_y !== 1'b1), "blank only while a trim is driven");
       check(!(ready === 1'b1 && (inject_x === 1'b1 || inject_y === 1'b1 || mute === 1'b1)),
             "ready only with the test current off and the inputs released");
     end
@@ -365,16 +370,16 @@ module oravel_seq_tb;
   end
 
   always @(pd or en or ready or mute or clamp or nulling or rst_fg or rst_line or hold or inject_x
-           or inject_y or chop or drive_y or tie_y or drive_x or tie_x)
+           or inject_y or chop or blank or drive_y or tie_y or drive_x or tie_x)
     if (armed && pd) begin
       #0.5;
       if (pd) expect_cleared("pd high");
     end
 
   // Icarus misreads $isunknown of a concatenation, so the outputs are gathered first.
-  logic [16:0] outputs;
+  logic [17:0] outputs;
   assign outputs = {en, mute, clamp, rst_fg, rst_line, hold, nulling, inject_x, inject_y, chop,
-                    drive_y, tie_y, drive_x, tie_x, range_q, div_q, ready};
+                    blank, drive_y, tie_y, drive_x, tie_x, range_q, div_q, ready};
 
   always @(outputs) if (armed) begin
     #0.5;
