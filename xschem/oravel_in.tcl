@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] schematic.tcl]
 cell oravel_in {
     vdd inout vss inout vmid in pin inout out inout copy inout
     pden in pbias in range in mute in add in copy_en in
+    test in chop in trim inout vrst in rst_fg_n in rst_line_n in hold_n in
 }
 
 inverter XIM mute mute_n vdd vss
@@ -13,15 +14,17 @@ tgate SP pin x mute_n mute vdd vss
 tgate SM pin vmid mute mute_n vdd vss
 
 # DENOMINATOR AND STANDING BIAS
-# A pden unit carries Iden/4. Four add Iden at x, and four more add a standing Iden that runs
-# through the pin device and the K mirror, so their nodes never fall below 1.1 Iden. The standing
-# part comes back as K*Iden from pden units, thirty-two at the low range and eight at the high
-# range. They return into the output, not into the output cascode's source: there they would
-# leave the cascode at a quarter of the input cascode's density, and its source up to 70 mV
-# above the level of d.
+# A pden unit carries Iden/4. Four add Iden at x, and a standing Iden runs through the pin
+# device and the K mirror, so their nodes never fall below 1.1 Iden. Two pden units and the
+# trim's centre current make up the standing part. It comes back as K*Iden from pden units,
+# thirty-two at the low range and eight at the high range. They return into the output, not
+# into the output cascode's source: there they would leave the cascode at a quarter of the
+# input cascode's density, and its source up to 70 mV above the level of d.
 for {set i 1} {$i <= 4} {incr i} {
     mos lv_pmos MA$i addsw pden vdd vdd 2u 8u 1 "pden unit, adds Iden"
-    mos lv_pmos MS$i x pden vdd vdd 2u 8u 1 "pden unit, standing bias"
+}
+for {set i 1} {$i <= 2} {incr i} {
+    mos lv_pmos MS$i standing pden vdd vdd 2u 8u 1 "pden unit, standing bias"
 }
 mos lv_pmos MAS x add_n addsw vdd 1u 0.5u 1 "add switch"
 for {set i 1} {$i <= 8} {incr i} {
@@ -42,6 +45,46 @@ mos lv_nmos MLA amid amid vss vss 1u 4u 1 "mirror load"
 mos lv_nmos MLB gate amid vss vss 1u 4u 1 "mirror load"
 mim CC gate vss 20u 20u "0.6 pF, dominant pole"
 mos lv_pmos MC top gate x vdd 4u 1u 1 "common gate, holds x at vmid"
+
+# TEST CURRENT
+# Two more pden units add Iden/2 while test and chop are high, and the two standing units are
+# cut while test is high and chop low, so x takes +-Iden/2 with no input. The switches are
+# thick-oxide, because an open thin-oxide switch with vdd on one side leaks at ff_hot.
+inverter XIT test test_n vdd vss
+inverter XICH chop chop_n vdd vss
+mos lv_pmos MTP1 testadd pden vdd vdd 2u 8u 1 "pden unit, test current"
+mos lv_pmos MTP2 testadd pden vdd vdd 2u 8u 1 "pden unit, test current"
+mos hv_pmos STP1 testadd test_n testmid vdd 1u 0.5u 1 "test switch, on while test is high"
+mos hv_pmos STP2 testmid chop_n x vdd 1u 0.5u 1 "test switch, on while chop is high"
+mos hv_pmos STM1 standing test x vdd 1u 0.5u 1 "standing bias on while test is low"
+mos hv_pmos STM2 standing chop_n x vdd 1u 0.5u 1 "or while chop is high"
+
+# TRIM
+# A thick-oxide nMOS pair compares the held trim gate with vrst and steers a tail of Iden, so
+# the trim follows range and divider mode. Side A is mirrored into x: Iden/2 at zero trim, and
+# +-Iden/2 at full steer, which is over five sigma of the channel's offset. A thin-oxide gate
+# leaks pA into the hold at ff_hot, and a pMOS pair would need its tail above vdd at vrst, so
+# the pair is nMOS and thick-oxide and its drains sit on a pMOS mirror. W/L 20 keeps the pair
+# in weak inversion: gm of side A is Iden/(4 n UT), about 70 nS at the low range.
+mos lv_pmos MTD trimbias pden vdd vdd 2u 8u 1 "pden unit, Iden/4 into the tail diode"
+mos lv_nmos MTND trimbias trimbias vss vss 1u 10u 1 "tail diode"
+for {set i 1} {$i <= 4} {incr i} {
+    mos lv_nmos MTT$i trimtail trimbias vss vss 1u 10u 1 "tail unit, four give Iden"
+}
+mos hv_nmos MTA trimmirror trim trimtail vss 20u 1u 1 "trim side, weak inversion"
+mos hv_nmos MTB vdd vrst trimtail vss 20u 1u 1 "reference side at vrst"
+mos lv_pmos MTM trimmirror trimmirror vdd vdd 2u 8u 1 "mirror diode, long for ff_hot"
+mos lv_pmos MTO x trimmirror vdd vdd 2u 8u 1 "mirror output into x"
+
+# TRIM HOLD
+# The hold sits between the trim gate and vrst, so vrst moves the pair's two gates together.
+# It is 10.6 pF typical and 9.5 pF at the cap corner, so 1.5 fA of leak moves the trim by
+# under 0.02% FS in 100 ms. The gate is zeroed at every FG reset through a pair as the core's
+# gates are, whose midpoint is held at vrst once open.
+mim CT trim vrst 84u 84u "10.6 pF hold, at least 9.4 pF at every corner"
+mos hv_pmos SGT trim rst_fg_n trimmid trimmid 0.6u 1u 1 "gate side, as the core's reset pair"
+mos hv_pmos SLT trimmid rst_line_n vrst vrst 0.6u 0.5u 1 "line side"
+mos hv_pmos SHT trimmid hold_n vrst vrst 0.3u 1u 1 "holds the midpoint at vrst"
 
 # K MIRROR
 # The input side is one unit at the low range and four at the high range, the output always eight,
@@ -84,4 +127,11 @@ for {set i 1} {$i <= 4} {incr i} {
     mos lv_pmos MCR$i copyret pden vdd vdd 2u 8u 1 "pden unit, returns the copy's standing bias"
 }
 mos lv_pmos MCRS copy copy_en_n copyret vdd 1u 0.5u 1 "copy return switch"
+# WIRE LOADS
+mim CWX x vss 2u 2u "wire load, estimated"
+mim CWP pin vss 3u 3u "wire load, estimated, pad line"
+mim CWD d vss 4u 4u "wire load, estimated, K mirror gate line"
+mim CWO out vss 5u 5u "wire load, estimated, line to the core"
+mim CWT trim vss 3u 3u "wire load, estimated, line from the servo"
+mim CWG gate vss 2u 2u "wire load, estimated"
 done
