@@ -43,3 +43,10 @@ test: setup
 TYPICAL := function static thd bw divider power startup
 typical: all
 	for bench in $(TYPICAL); do signoff sim signoff/oravel.toml $$bench --corner tt || exit 1; done
+
+# FEEDTHROUGH BREAKDOWN
+# The feedthrough row at ss_cold with mismatch in one group of blocks at a time, printed as a
+# table. Four runs of 30 samples, so it is not part of CI.
+.PHONY: feedthrough-breakdown
+feedthrough-breakdown: all
+	tclsh benches/breakdown.tcl

@@ -5,33 +5,43 @@ oravel bandwidth: small sines on input 1 about (0.5, 0.9) Ib, low range then hig
 .param vdd=1.2
 .param clk_pulses=1000000
 
+* TIMING
+* range rises after the low-range bursts, which starts a restart, and the high-range step and
+* bursts follow once that has ended.
+.param t_low={t_start}
+.param t_range={t_low+2.0m}
+.param t_high={t_range+t_restart}
+.csparam t_low={t_low}
+.csparam t_high={t_high}
+
 * PINS
-vclkon clk_on 0 pwl(0 1 1.9m 1 1.90001m 0 3.99m 0 3.99001m 1 5.35m 1 5.35001m 0)
-* range rises after the low-range bursts, which starts a new reset sequence.
+vclkon clk_on 0 pwl(0 1 {t_low-0.1m} 1 {t_low-0.1m+10n} 0 {t_range-0.01m} 0 {t_range-0.01m+10n} 1
++ {t_high-0.05m} 1 {t_high-0.05m+10n} 0)
 vpd pd_s 0 0
-vrange range_s 0 pwl(0 0 4.0m 0 4.000005m {vdd})
+vrange range_s 0 pwl(0 0 {t_range} 0 {t_range+5n} {vdd})
 vdiv div_s 0 0
 
 * INPUT LEVELS
 * Input 1 sits at 0.5 Ib and takes a 0.05 Ib step for the low-frequency gain. Then come bursts
 * of five periods at 0.05 Ib, whose last three periods are projected on the burst's own sine
 * and cosine. Input 2 sits at 0.9 Ib.
-bs1 s1 0 v=(time > 1.95m ? 0.5 : 0) + (time > 2.05m && time < 2.15m ? 0.05 : 0)
-+ + (time > 5.4m && time < 5.5m ? 0.05 : 0) + 0.05 * (
-+ (time > 2200.0u && time < 2616.7u ? sin(2*pi*12k*(time - 2200.0u)) : 0) +
-+ (time > 2636.7u && time < 2949.2u ? sin(2*pi*16k*(time - 2636.7u)) : 0) +
-+ (time > 2969.2u && time < 3196.4u ? sin(2*pi*22k*(time - 2969.2u)) : 0) +
-+ (time > 3216.4u && time < 3383.1u ? sin(2*pi*30k*(time - 3216.4u)) : 0) +
-+ (time > 5600.0u && time < 5766.7u ? sin(2*pi*30k*(time - 5600.0u)) : 0) +
-+ (time > 5786.7u && time < 5897.8u ? sin(2*pi*45k*(time - 5786.7u)) : 0) +
-+ (time > 5917.8u && time < 6001.1u ? sin(2*pi*60k*(time - 5917.8u)) : 0) +
-+ (time > 6021.1u && time < 6083.6u ? sin(2*pi*80k*(time - 6021.1u)) : 0))
-vs2 s2 0 pwl(0 0 1.95m 0 1.96m 0.9)
+bs1 s1 0 v=(time > {t_low-50.0u} ? 0.5 : 0) + (time > {t_low+50.0u} && time < {t_low+150.0u} ? 0.05 : 0)
++ + (time > {t_high} && time < {t_high+100.0u} ? 0.05 : 0) + 0.05 * (
++ (time > {t_low+200.0u} && time < {t_low+616.7u} ? sin(2*pi*12k*(time - {t_low+200.0u})) : 0) +
++ (time > {t_low+636.7u} && time < {t_low+949.2u} ? sin(2*pi*16k*(time - {t_low+636.7u})) : 0) +
++ (time > {t_low+969.2u} && time < {t_low+1196.4u} ? sin(2*pi*22k*(time - {t_low+969.2u})) : 0) +
++ (time > {t_low+1216.4u} && time < {t_low+1383.1u} ? sin(2*pi*30k*(time - {t_low+1216.4u})) : 0) +
++ (time > {t_high+200.0u} && time < {t_high+366.7u} ? sin(2*pi*30k*(time - {t_high+200.0u})) : 0) +
++ (time > {t_high+386.7u} && time < {t_high+497.8u} ? sin(2*pi*45k*(time - {t_high+386.7u})) : 0) +
++ (time > {t_high+517.8u} && time < {t_high+601.1u} ? sin(2*pi*60k*(time - {t_high+517.8u})) : 0) +
++ (time > {t_high+621.1u} && time < {t_high+683.6u} ? sin(2*pi*80k*(time - {t_high+621.1u})) : 0))
+vs2 s2 0 pwl(0 0 {t_low-50.0u} 0 {t_low-40.0u} 0.9)
 vs3 s3 0 0
 
 .control
 save v(vout) v(vmid)
-tran 1u 6.10m 0 1u uic
+let t_stop = t_high + 0.7m
+tran 1u $&t_stop 0 1u uic
 .include measure/bw.spice
 .endc
 .end

@@ -3,23 +3,24 @@ oravel drift: both inputs at +0.9 Ib, output over 1 s after the reset, clock sto
 .include harness.spice
 
 .param vdd=1.2
-.param clk_pulses=64
+.param clk_pulses={start_pulses}
 
 * PINS
 * The clock stops once ready is high, as the datasheet allows.
-vclkon clk_on 0 pwl(0 1 1.9m 1 1.90001m 0)
+vclkon clk_on 0 pwl(0 1 {t_start-0.1m} 1 {t_start-0.1m+10n} 0)
 vpd pd_s 0 0
 vrange range_s 0 0
 vdiv div_s 0 0
 
 * INPUT LEVELS
-vs1 s1 0 pwl(0 0 1.85m 0 1.86m 0.9)
-vs2 s2 0 pwl(0 0 1.85m 0 1.86m 0.9)
+vs1 s1 0 pwl(0 0 {t_start-0.15m} 0 {t_start-0.14m} 0.9)
+vs2 s2 0 pwl(0 0 {t_start-0.15m} 0 {t_start-0.14m} 0.9)
 vs3 s3 0 0
 
 .control
 save v(vout) v(vmid) v(ready) i(vib) i(vra)
-tran 1u 1.003s 0 100u uic
+let t_stop = t_start + 1.001
+tran 1u $&t_stop 0 100u uic
 let hold_time = 1
 .include measure/drift.spice
 .endc

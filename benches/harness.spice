@@ -1,11 +1,26 @@
 * The including deck defines the level nodes s1, s2 and s3 (input currents in units of the Ib
 * read at ibout), the pin drives pd_s, range_s and div_s, clk_on (1 where the clock runs) and
 * .param clk_pulses, after which the clock source stops and sets no more breakpoints.
+* Stimulus and measurements are written from t_start, the time at which inputs may start.
 
 .include ../spice/oravel_top.spice
 .include ../spice/oravel_seq_cosim.spice
 
 .param period=30.517578u
+
+* SEQUENCE TIMING
+* A sequence from rst_n or pd takes 124 cycles (warm-up, FG reset, null y, null x, settling)
+* and ready rises near 3.81 ms. t_sequence bounds such a sequence with 0.19 ms of margin, and
+* inputs may start at t_start. A restart by range, div or fg_reset skips the en synchroniser
+* and the warm-up, so t_restart is 0.5 ms shorter. Stimulus and measurements are written from
+* these times, so a change of the sequence moves t_sequence alone.
+.param t_sequence=4.0m
+.param t_restart={t_sequence-0.5m}
+.param t_start={t_sequence}
+.param start_pulses={ceil(t_start/period)+2}
+.csparam t_start={t_start}
+.csparam t_sequence={t_sequence}
+.csparam t_restart={t_restart}
 
 * SUPPLY
 vsupply vdd 0 pwl(0 0 10u {vdd})

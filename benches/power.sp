@@ -12,13 +12,14 @@ vrange range_s 0 0
 vdiv div_s 0 0
 
 * INPUT LEVELS
-vs1 s1 0 sin(0 0.9 1k 2m)
-vs2 s2 0 pwl(0 0 1.95m 0 1.96m 0.5)
+vs1 s1 0 sin(0 0.9 1k {t_start})
+vs2 s2 0 pwl(0 0 {t_start-0.05m} 0 {t_start-0.04m} 0.5)
 vs3 s3 0 0
 
 .control
 save v(vdd) i(vsupply)
-tran 1u 4m uic
+let t_stop = t_start + 2m
+tran 1u $&t_stop uic
 .include measure/power.spice
 .endc
 .end

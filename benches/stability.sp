@@ -53,7 +53,7 @@ epbias pbias 0 punit 0 1
 ecopies copies 0 copy_line 0 1
 xtia vdd 0 vdd range nbias pbias vmid inn vout oravel_tia
 cout vout 0 2p
-xservo_input quiet vout quiet 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xservo_input quiet vout quiet 0 sg13_lv_nmos w=8u l=16u ng=1 m=1
 
 * node A: wiring, M3 and M7, the subtractor output
 cnodea inn 0 1p
@@ -67,7 +67,10 @@ cnodeb nodeb 0 0.25p
 .subckt receiver_bench vdd vmid quiet range punit pden_unit pin
 epbias pbias 0 punit 0 1
 epden pden 0 pden_unit 0 1
-xin vdd 0 vmid pin out pden pden pbias range 0 vdd 0 oravel_in
+xin vdd 0 vmid pin out pden pden pbias range 0 vdd 0 0 0 trim rst 0 0 vdd oravel_in
+* vrst replica, which the trim's reset pair passes to the trim gate
+xrst rst rst vdd vdd sg13_hv_pmos w=40u l=0.75u ng=4 m=1
+irst rst 0 10n
 rsource pin quiet 200meg
 csource pin quiet 1p
 xdiode out out vdd vdd sg13_hv_pmos w=240u l=0.75u ng=16 m=1
@@ -107,7 +110,9 @@ xtia vdd 0 vdd range nbias pbias quiet nodea vout oravel_tia
 cout vout 0 2p
 cnodea nodea 0 1p
 xsub vdd 0 quiet pbias nodeb nodea oravel_sub
-xservo vdd 0 vdd servo_mid vout rst nbias vnull oravel_servo
+xservo vdd 0 vdd servo_mid vout rst nbias vnull vdd 0 0 0 vdd 0 vdd trim_y trim_x oravel_servo
+rtrim_y trim_y rst 1g
+rtrim_x trim_x rst 1g
 xcore vdd 0 clamp_level clamp_level rst vnull n2 n4 n6 nodea nodeb vdd 0 0 vdd oravel_core
 vclamp_level clamp_level 0 {vdd*3/7}
 

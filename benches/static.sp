@@ -5,37 +5,48 @@ oravel static error: a grid over +-0.9 Ib of both inputs, low range then high ra
 .param vdd=1.2
 .param clk_pulses=1000000
 
+* TIMING
+* The low-range grid starts 0.1 ms before t_start, and range rises after it, which starts a
+* restart. The high-range grid follows once that has ended.
+.param t_low={t_start}
+.param t_range={t_low+1.5m}
+.param t_high={t_range+t_restart}
+.csparam t_low={t_low}
+.csparam t_high={t_high}
+
 * PINS
-vclkon clk_on 0 pwl(0 1 1.9m 1 1.90001m 0 3.49m 0 3.49001m 1 4.95m 1 4.95001m 0)
-* range rises after the low-range grid, which starts a new reset sequence.
+vclkon clk_on 0 pwl(0 1 {t_low-0.1m} 1 {t_low-0.1m+10n} 0 {t_range-0.01m} 0 {t_range-0.01m+10n} 1
++ {t_high-0.07m} 1 {t_high-0.07m+10n} 0)
 vpd pd_s 0 0
-vrange range_s 0 pwl(0 0 3.5m 0 3.500005m {vdd})
+vrange range_s 0 pwl(0 0 {t_range} 0 {t_range+5n} {vdd})
 vdiv div_s 0 0
 
 * INPUT LEVELS
 * Thirteen points, 120 us each: the 3 x 3 grid of -0.9, 0 and 0.9 Ib, then four at 0.45 Ib.
 * The settled window is the last 20 us of every point.
-vs1 s1 0 pwl(0 0 1900u 0 1905u -0.9 2020u -0.9 2025u -0.9 2140u -0.9 2145u -0.9 2260u -0.9
-+ 2265u 0 2380u 0 2385u 0 2500u 0 2505u 0 2620u 0 2625u 0.9 2740u 0.9 2745u 0.9 2860u 0.9
-+ 2865u 0.9 2980u 0.9 2985u 0.45 3100u 0.45 3105u -0.45 3220u -0.45 3225u 0.9 3340u 0.9
-+ 3345u 0.9 3460u 0.9 3465u 0 5020u 0 5025u -0.9 5140u -0.9 5145u -0.9 5260u -0.9 5265u -0.9
-+ 5380u -0.9 5385u 0 5500u 0 5505u 0 5620u 0 5625u 0 5740u 0 5745u 0.9 5860u 0.9 5865u 0.9
-+ 5980u 0.9 5985u 0.9 6100u 0.9 6105u 0.45 6220u 0.45 6225u -0.45 6340u -0.45 6345u 0.9
-+ 6460u 0.9 6465u 0.9 6580u 0.9 6585u 0)
-vs2 s2 0 pwl(0 0 1900u 0 1905u -0.9 2020u -0.9 2025u 0 2140u 0 2145u 0.9 2260u 0.9 2265u -0.9
-+ 2380u -0.9 2385u 0 2500u 0 2505u 0.9 2620u 0.9 2625u -0.9 2740u -0.9 2745u 0 2860u 0
-+ 2865u 0.9 2980u 0.9 2985u 0.9 3100u 0.9 3105u 0.9 3220u 0.9 3225u 0.45 3340u 0.45 3345u -0.45
-+ 3460u -0.45 3465u 0 5020u 0 5025u -0.9 5140u -0.9 5145u 0 5260u 0 5265u 0.9 5380u 0.9
-+ 5385u -0.9 5500u -0.9 5505u 0 5620u 0 5625u 0.9 5740u 0.9 5745u -0.9 5860u -0.9 5865u 0
-+ 5980u 0 5985u 0.9 6100u 0.9 6105u 0.9 6220u 0.9 6225u 0.9 6340u 0.9 6345u 0.45 6460u 0.45
-+ 6465u -0.45 6580u -0.45 6585u 0)
+vs1 s1 0 pwl(0 0 {t_low-100u} 0 {t_low-95u} -0.9 {t_low+20u} -0.9 {t_low+25u} -0.9 {t_low+140u} -0.9 {t_low+145u} -0.9 {t_low+260u} -0.9
++ {t_low+265u} 0 {t_low+380u} 0 {t_low+385u} 0 {t_low+500u} 0 {t_low+505u} 0 {t_low+620u} 0 {t_low+625u} 0.9 {t_low+740u} 0.9 {t_low+745u} 0.9 {t_low+860u} 0.9
++ {t_low+865u} 0.9 {t_low+980u} 0.9 {t_low+985u} 0.45 {t_low+1100u} 0.45 {t_low+1105u} -0.45 {t_low+1220u} -0.45 {t_low+1225u} 0.9 {t_low+1340u} 0.9
++ {t_low+1345u} 0.9 {t_low+1460u} 0.9 {t_low+1465u} 0 {t_high} 0 {t_high+5u} -0.9 {t_high+120u} -0.9 {t_high+125u} -0.9 {t_high+240u} -0.9 {t_high+245u} -0.9
++ {t_high+360u} -0.9 {t_high+365u} 0 {t_high+480u} 0 {t_high+485u} 0 {t_high+600u} 0 {t_high+605u} 0 {t_high+720u} 0 {t_high+725u} 0.9 {t_high+840u} 0.9 {t_high+845u} 0.9
++ {t_high+960u} 0.9 {t_high+965u} 0.9 {t_high+1080u} 0.9 {t_high+1085u} 0.45 {t_high+1200u} 0.45 {t_high+1205u} -0.45 {t_high+1320u} -0.45 {t_high+1325u} 0.9
++ {t_high+1440u} 0.9 {t_high+1445u} 0.9 {t_high+1560u} 0.9 {t_high+1565u} 0)
+vs2 s2 0 pwl(0 0 {t_low-100u} 0 {t_low-95u} -0.9 {t_low+20u} -0.9 {t_low+25u} 0 {t_low+140u} 0 {t_low+145u} 0.9 {t_low+260u} 0.9 {t_low+265u} -0.9
++ {t_low+380u} -0.9 {t_low+385u} 0 {t_low+500u} 0 {t_low+505u} 0.9 {t_low+620u} 0.9 {t_low+625u} -0.9 {t_low+740u} -0.9 {t_low+745u} 0 {t_low+860u} 0
++ {t_low+865u} 0.9 {t_low+980u} 0.9 {t_low+985u} 0.9 {t_low+1100u} 0.9 {t_low+1105u} 0.9 {t_low+1220u} 0.9 {t_low+1225u} 0.45 {t_low+1340u} 0.45 {t_low+1345u} -0.45
++ {t_low+1460u} -0.45 {t_low+1465u} 0 {t_high} 0 {t_high+5u} -0.9 {t_high+120u} -0.9 {t_high+125u} 0 {t_high+240u} 0 {t_high+245u} 0.9 {t_high+360u} 0.9
++ {t_high+365u} -0.9 {t_high+480u} -0.9 {t_high+485u} 0 {t_high+600u} 0 {t_high+605u} 0.9 {t_high+720u} 0.9 {t_high+725u} -0.9 {t_high+840u} -0.9 {t_high+845u} 0
++ {t_high+960u} 0 {t_high+965u} 0.9 {t_high+1080u} 0.9 {t_high+1085u} 0.9 {t_high+1200u} 0.9 {t_high+1205u} 0.9 {t_high+1320u} 0.9 {t_high+1325u} 0.45 {t_high+1440u} 0.45
++ {t_high+1445u} -0.45 {t_high+1560u} -0.45 {t_high+1565u} 0)
 vs3 s3 0 0
-vsettled settled 0 pulse(0 1 2000u 0.1u 0.1u 19.8u 120u)
-vk kgain 0 pwl(0 8 3.5m 8 3.500005m 2)
+vsettled_low settled settled_high pulse(0 1 {t_low} 0.1u 0.1u 19.8u 120u 13)
+vsettled_high settled_high 0 pulse(0 1 {t_high+0.1m} 0.1u 0.1u 19.8u 120u 13)
+vk kgain 0 pwl(0 8 {t_range} 8 {t_range+5n} 2)
 
 .control
 save v(vdd) v(vout) v(vmid) v(settled) v(kgain) v(s1) v(s2) i(vib) i(vra) v(xdut.nodea) v(xdut.nodeb)
-tran 1u 6.6m uic
+let t_stop = t_high + 1.58m
+tran 1u $&t_stop uic
 .include measure/static.spice
 .endc
 .end

@@ -1,31 +1,42 @@
 let out = v(vout) - v(vmid)
-meas tran ira find i(vra) at=2.2m
+let t_replica = t_first + 0.2m
+meas tran ira find i(vra) at=$&t_replica
 let r_ohm = 0.1 / abs(ira)
 meas tran supply find v(vdd) at=1m
 let half = supply / 2
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_ready_again when v(ready)=$&half rise=2
 let k = 8
-meas tran p0 find out at=2.295m
-meas tran i0 find i(vib) at=2.295m
-meas tran p1 find out at=2.595m
-meas tran i1 find i(vib) at=2.595m
-meas tran p2 find out at=2.895m
-meas tran i2 find i(vib) at=2.895m
-meas tran p3 find out at=3.195m
-meas tran i3 find i(vib) at=3.195m
-meas tran p4 find out at=3.495m
-meas tran i4 find i(vib) at=3.495m
-meas tran p5 find out at=5.695m
-meas tran i5 find i(vib) at=5.695m
-meas tran p6 find out at=5.995m
-meas tran i6 find i(vib) at=5.995m
-meas tran p7 find out at=6.295m
-meas tran i7 find i(vib) at=6.295m
-meas tran p8 find out at=6.595m
-meas tran i8 find i(vib) at=6.595m
-meas tran p9 find out at=6.895m
-meas tran i9 find i(vib) at=6.895m
+let t_point = t_first + 0.295m
+meas tran p0 find out at=$&t_point
+meas tran i0 find i(vib) at=$&t_point
+let t_point = t_first + 0.595m
+meas tran p1 find out at=$&t_point
+meas tran i1 find i(vib) at=$&t_point
+let t_point = t_first + 0.895m
+meas tran p2 find out at=$&t_point
+meas tran i2 find i(vib) at=$&t_point
+let t_point = t_first + 1.195m
+meas tran p3 find out at=$&t_point
+meas tran i3 find i(vib) at=$&t_point
+let t_point = t_first + 1.495m
+meas tran p4 find out at=$&t_point
+meas tran i4 find i(vib) at=$&t_point
+let t_point = t_second + 0.295m
+meas tran p5 find out at=$&t_point
+meas tran i5 find i(vib) at=$&t_point
+let t_point = t_second + 0.595m
+meas tran p6 find out at=$&t_point
+meas tran i6 find i(vib) at=$&t_point
+let t_point = t_second + 0.895m
+meas tran p7 find out at=$&t_point
+meas tran i7 find i(vib) at=$&t_point
+let t_point = t_second + 1.195m
+meas tran p8 find out at=$&t_point
+meas tran i8 find i(vib) at=$&t_point
+let t_point = t_second + 1.495m
+meas tran p9 find out at=$&t_point
+meas tran i9 find i(vib) at=$&t_point
 let worst = 0
 let e0 = 100 * (p0 - k * r_ohm * i0 * (0) * (0)) / (0.81 * k * r_ohm * i0)
 echo "point 0 x1 0 x2 0 error $&e0"

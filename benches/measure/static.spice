@@ -2,23 +2,28 @@ meas tran ira find i(vra) at=1.5m
 let r_ohm = 0.1 / abs(ira)
 let fs = 0.81 * v(kgain) * r_ohm * i(vib)
 let error = 100 * v(settled) * (v(vout) - v(vmid) - v(kgain) * r_ohm * i(vib) * v(s1) * v(s2)) / fs
-meas tran a_origin find v(xdut.nodea) at=2.498m
-meas tran b_origin find v(xdut.nodeb) at=2.498m
-meas tran mid_origin find v(vmid) at=2.498m
+let t_origin = t_low + 0.498m
+meas tran a_origin find v(xdut.nodea) at=$&t_origin
+meas tran b_origin find v(xdut.nodeb) at=$&t_origin
+meas tran mid_origin find v(vmid) at=$&t_origin
+let low_from = t_low - 0.1m
+let low_to = t_low + 1.47m
+let high_from = t_high
+let high_to = t_high + 1.57m
 let swing_a = 1e3 * (v(settled) * (v(xdut.nodea) - v(vmid)) + (1 - v(settled)) * (a_origin - mid_origin))
 let swing_b = 1e3 * (v(settled) * (v(xdut.nodeb) - v(vmid)) + (1 - v(settled)) * (b_origin - mid_origin))
-meas tran low_max max error from=1.9m to=3.47m
-meas tran low_min min error from=1.9m to=3.47m
-meas tran high_max max error from=5.02m to=6.59m
-meas tran high_min min error from=5.02m to=6.59m
-meas tran a_low_max max swing_a from=1.9m to=3.47m
-meas tran a_low_min min swing_a from=1.9m to=3.47m
-meas tran a_high_max max swing_a from=5.02m to=6.59m
-meas tran a_high_min min swing_a from=5.02m to=6.59m
-meas tran b_low_max max swing_b from=1.9m to=3.47m
-meas tran b_low_min min swing_b from=1.9m to=3.47m
-meas tran b_high_max max swing_b from=5.02m to=6.59m
-meas tran b_high_min min swing_b from=5.02m to=6.59m
+meas tran low_max max error from=$&low_from to=$&low_to
+meas tran low_min min error from=$&low_from to=$&low_to
+meas tran high_max max error from=$&high_from to=$&high_to
+meas tran high_min min error from=$&high_from to=$&high_to
+meas tran a_low_max max swing_a from=$&low_from to=$&low_to
+meas tran a_low_min min swing_a from=$&low_from to=$&low_to
+meas tran a_high_max max swing_a from=$&high_from to=$&high_to
+meas tran a_high_min min swing_a from=$&high_from to=$&high_to
+meas tran b_low_max max swing_b from=$&low_from to=$&low_to
+meas tran b_low_min min swing_b from=$&low_from to=$&low_to
+meas tran b_high_max max swing_b from=$&high_from to=$&high_to
+meas tran b_high_min min swing_b from=$&high_from to=$&high_to
 let error_low = max(abs(low_max), abs(low_min))
 let error_high = max(abs(high_max), abs(high_min))
 let worst = max(error_low, error_high)

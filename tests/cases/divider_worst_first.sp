@@ -1,5 +1,8 @@
 divider measure: +1% at 0.8 Ib, -4% at 0.6 Ib, +2% at 1.0 Ib
 
+* Inputs start at t_start, as the benches' harness sets it.
+.csparam t_start=2.0m
+
 vmidsource vmid 0 0.6
 iib 0 ibn 10n
 vib ibn 0 0

@@ -1,5 +1,8 @@
 feedthrough measure: no Ib source, so Ib cannot be read
 
+* Inputs start at t_start, as the benches' harness sets it.
+.csparam t_start=2.0m
+
 vmidsource vmid 0 0.6
 vra ra 0 0.65
 rreplica ra rb 3.075meg

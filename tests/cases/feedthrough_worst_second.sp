@@ -1,5 +1,8 @@
 feedthrough measure: 1, -6, 2 and 3% FS at the four points
 
+* Inputs start at t_start, as the benches' harness sets it.
+.csparam t_start=2.0m
+
 vmidsource vmid 0 0.6
 iib 0 ibn 10n
 vib ibn 0 0

@@ -1,5 +1,9 @@
 function measure: no vout node, so every point measure fails
 
+* The two blocks of quadrant points start at t_first and t_second, as the function bench sets them.
+.csparam t_first=2.0m
+.csparam t_second=5.4m
+
 vsupply vdd 0 1.2
 vmidsource vmid 0 0.6
 vready ready 0 pwl(0 0 1.8m 0 1.801m 1.2 3.6m 1.2 3.601m 0 5.55m 0 5.551m 1.2)

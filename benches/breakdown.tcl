@@ -1,0 +1,87 @@
+# Feedthrough at ss_cold with mismatch kept in one group of blocks at a time. Each group runs on
+# copies of the netlists in build/breakdown, where every device of the other blocks has its
+# mismatch switched off (mm_ok=0).
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set groups {
+    receivers  {oravel_in}
+    core       {oravel_core}
+    output     {oravel_sub oravel_tia oravel_servo}
+    reference  {oravel_ref}
+}
+set cells {oravel_ref oravel_in oravel_core oravel_sub oravel_tia oravel_servo}
+set samples 30
+
+proc fail {message} {
+    puts stderr "breakdown: $message"
+    exit 1
+}
+
+# NETLIST COPIES
+proc quiet_copy {source target} {
+    set handle [open $source]
+    set lines [split [read $handle] \n]
+    close $handle
+    set out [open $target w]
+    set changed 0
+    foreach line $lines {
+        if {[regexp -nocase {^x\S*\s.*\s(sg13_(lv|hv)_(n|p)mos|cap_cmim|rhigh)\s} "$line "]} {
+            append line " mm_ok=0"
+            incr changed
+        }
+        puts $out $line
+    }
+    close $out
+    return $changed
+}
+
+# FIGURE
+# The statistic is signoff's own, read from its report.
+proc read_row {report} {
+    if {[catch {open $report} handle]} { fail "no report at $report" }
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach name {mean sigma value} {
+        if {![regexp "\"$name\"\\s*:\\s*(-?\[0-9.eE+-\]+)" $text -> number]} {
+            fail "no $name in $report"
+        }
+        lappend found $number
+    }
+    return $found
+}
+
+set rows {}
+foreach {group members} $groups {
+    set folder build/breakdown/$group
+    file delete -force $folder
+    file mkdir $folder/netlist
+    foreach cell $cells {
+        set source build/netlist/$cell.spice
+        if {![file exists $source]} { fail "$source is missing, run make netlists" }
+        if {$cell in $members} {
+            file copy $source $folder/netlist/$cell.spice
+        } elseif {[quiet_copy $source $folder/netlist/$cell.spice] == 0} {
+            fail "no device lines found in $source"
+        }
+    }
+    set command [list signoff sim signoff/oravel.toml feedthrough --corner ss_cold \
+        --samples $samples -j 2 -D netlists=$folder/netlist --out $folder/signoff]
+    puts "running: [join $command]"
+    if {[catch {exec {*}$command >@stdout 2>@stderr}]} { fail "the $group run failed" }
+    lappend rows $group [join $members ", "] {*}[read_row $folder/signoff/report.json] [join $command]
+}
+
+# TABLE
+puts ""
+puts [format "%-10s %-36s %8s %8s %12s" group blocks mean sigma "mean+3sigma"]
+foreach {group members mean sigma value command} $rows {
+    puts [format "%-10s %-36s %8.2f %8.2f %12.2f" $group $members $mean $sigma $value]
+}
+puts ""
+puts "Feedthrough in % FS, ss_cold, $samples samples. Commands:"
+foreach {group members mean sigma value command} $rows {
+    puts "  $group: $command"
+}
