@@ -33,7 +33,7 @@ mos lv_nmos MTSY tailsw drive_y vss vss 0.5u 0.5u 1 "tail switch, y trim null"
 mos lv_nmos MTSX tailsw drive_x vss vss 0.5u 0.5u 1 "tail switch, x trim null"
 
 # The pair's offset is 3.9 mV um * sqrt(2 / 128 um2) = 0.49 mV (1 sigma). The thick-oxide load
-# is the vrst replica's device and runs near its density, so the diode sits at the output's
+# is the vrst replica's device and runs at its density in the trim nulls, so the diode sits at the output's
 # level and leaves little systematic offset. The output swap cannot remove that one, since it
 # has the same sign in both positions, and a 16u/2u load left 2 mV of it. The load's own
 # 1.2 mV is removed by the swap in the trim nulls and counts only at the M5 null.
@@ -53,14 +53,17 @@ tgate SOB drive db chop_n chop vdd vss 1u 0.5u
 tgate SOA drive da chop chop_n vdd vss 1u 0.5u
 
 # TRIM NULL BOOST
-# One more tail pair doubles the tail in the trim nulls. The trim loop's gain is
-# gm * gm_trim * Rf/2 over the 10.6 pF hold, about 0.85 gm / C, and the blanking halves its
-# average, so the null settles with a time constant near 180 us, to 0.5% in 32 cycles. The
-# origin offset of vout is integrated with alternating sign, which leaves a sawtooth on the
-# hold in proportion to gm: an eightfold tail crossed at 41 krad/s, rang at the chop rate and
-# left 2 mV of sawtooth, a fourfold one still 1.5 mV.
-mos lv_nmos MB1A tail nbias boostmid vss 1u 10u 1 "I0 unit, boost"
-mos lv_nmos MB1B boostmid nbias boostsw vss 1u 10u 1 "I0 unit, boost"
+# Three more tail pairs raise the tail fourfold in the trim nulls, which puts the load at the
+# vrst replica's density. The trim loop's gain is gm * gm_trim * Rf/2 over the 10.6 pF hold,
+# about 0.85 gm / C, and the blanking halves its average, so the null settles within a few
+# chop periods. An eightfold tail without blanking crossed at 41 krad/s and rang at the chop
+# rate. A twofold one left the load off the output's level and 1.5 mV of error at the null.
+# The origin offset of vout is integrated with alternating sign and leaves a sawtooth on the
+# hold of about 0.8 times that offset.
+for {set i 1} {$i <= 3} {incr i} {
+    mos lv_nmos MB${i}A tail nbias boostmid$i vss 1u 10u 1 "I0 unit, boost"
+    mos lv_nmos MB${i}B boostmid$i nbias boostsw vss 1u 10u 1 "I0 unit, boost"
+}
 mos lv_nmos MBSY boostsw drive_y vss vss 0.5u 0.5u 1 "boost switch, y trim null"
 mos lv_nmos MBSX boostsw drive_x vss vss 0.5u 0.5u 1 "boost switch, x trim null"
 
