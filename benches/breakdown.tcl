@@ -6,12 +6,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
 set groups {
-    receivers  {oravel_in}
+    receivers  {oravel_in oravel_den}
     core       {oravel_core}
     output     {oravel_sub oravel_tia oravel_servo}
     reference  {oravel_ref}
 }
-set cells {oravel_ref oravel_in oravel_core oravel_sub oravel_tia oravel_servo}
+set cells {oravel_ref oravel_in oravel_den oravel_core oravel_sub oravel_tia oravel_servo}
 set samples 30
 
 proc fail {message} {
