@@ -37,20 +37,39 @@ proc quiet_copy {source target} {
     return $changed
 }
 
-# FIGURE
-# The statistic is signoff's own, read from its report.
-proc read_row {report} {
-    if {[catch {open $report} handle]} { fail "no report at $report" }
-    set text [read $handle]
-    close $handle
-    set found {}
-    foreach name {mean sigma value} {
-        if {![regexp "\"$name\"\\s*:\\s*(-?\[0-9.eE+-\]+)" $text -> number]} {
-            fail "no $name in $report"
-        }
-        lappend found $number
+# FIGURES
+# mean + 3 sigma is signoff's own statistic, read from its values table. Mean and sigma are
+# computed here from the figure that each sample printed, for the table only.
+proc read_row {folder samples} {
+    set path $folder/spec/values.csv
+    if {[catch {open $path} handle]} { fail "no values table at $path" }
+    set value ""
+    foreach line [split [read $handle] \n] {
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq "feedthrough"} { set value [lindex $fields 2] }
     }
-    return $found
+    close $handle
+    if {![string is double -strict $value]} { fail "no feedthrough row in $path" }
+
+    set figures {}
+    foreach log [glob -nocomplain $folder/spec/feedthrough/*_sample_*/run.log] {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^feedthrough_pct_fs = (\S+)$} $text -> figure]
+            || ![string is double -strict $figure]} {
+            fail "no figure in $log"
+        }
+        lappend figures $figure
+    }
+    if {[llength $figures] != $samples} {
+        fail "[llength $figures] sample figures in $folder, expected $samples"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$figures] / double($samples)}]
+    set sum 0.0
+    foreach figure $figures { set sum [expr {$sum + ($figure - $mean) ** 2}] }
+    set sigma [expr {sqrt($sum / ($samples - 1))}]
+    return [list $mean $sigma $value]
 }
 
 set rows {}
@@ -71,7 +90,7 @@ foreach {group members} $groups {
         --samples $samples -j 2 -D netlists=$folder/netlist --out $folder/signoff]
     puts "running: [join $command]"
     if {[catch {exec {*}$command >@stdout 2>@stderr}]} { fail "the $group run failed" }
-    lappend rows $group [join $members ", "] {*}[read_row $folder/signoff/report.json] [join $command]
+    lappend rows $group [join $members ", "] {*}[read_row $folder/signoff $samples] [join $command]
 }
 
 # TABLE
