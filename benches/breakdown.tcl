@@ -1,6 +1,7 @@
 # Feedthrough at ss_cold with mismatch kept in one group of blocks at a time. Each group runs on
 # copies of the netlists in build/breakdown, where every device of the other blocks has its
-# mismatch switched off (mm_ok=0).
+# mismatch switched off (mm_ok=0). The copies are schematics, so the drawn core is replaced by
+# its schematic here (--schematic), since its extracted netlist is written by signoff itself.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -87,7 +88,7 @@ foreach {group members} $groups {
         }
     }
     set command [list signoff sim signoff/oravel.toml feedthrough --corner ss_cold \
-        --samples $samples -j 2 -D netlists=$folder/netlist --out $folder/signoff]
+        --samples $samples -j 2 --schematic -D netlists=$folder/netlist --out $folder/signoff]
     puts "running: [join $command]"
     if {[catch {exec {*}$command >@stdout 2>@stderr}]} { fail "the $group run failed" }
     lappend rows $group [join $members ", "] {*}[read_row $folder/signoff $samples] [join $command]
@@ -100,7 +101,7 @@ foreach {group members mean sigma value command} $rows {
     puts [format "%-10s %-36s %8.2f %8.2f %12.2f" $group $members $mean $sigma $value]
 }
 puts ""
-puts "Feedthrough in % FS, ss_cold, $samples samples. Commands:"
+puts "Feedthrough in % FS, ss_cold, $samples samples, core as schematic. Commands:"
 foreach {group members mean sigma value command} $rows {
     puts "  $group: $command"
 }
