@@ -44,13 +44,17 @@ proc quiet_copy {source target} {
 proc read_row {folder samples} {
     set path $folder/spec/values.csv
     if {[catch {open $path} handle]} { fail "no values table at $path" }
-    set value ""
+    # A 3sigma row has two lines, mean - 3 sigma and mean + 3 sigma, so the larger is taken.
+    set values {}
     foreach line [split [read $handle] \n] {
-        set fields [split $line ,]
-        if {[lindex $fields 0] eq "feedthrough"} { set value [lindex $fields 2] }
+        if {[regexp {^feedthrough,"[^"]*",([^,]+),} $line -> number]} {
+            if {![string is double -strict $number]} { fail "unreadable value in '$line'" }
+            lappend values $number
+        }
     }
     close $handle
-    if {![string is double -strict $value]} { fail "no feedthrough row in $path" }
+    if {[llength $values] == 0} { fail "no feedthrough row in $path" }
+    set value [tcl::mathfunc::max {*}$values]
 
     set figures {}
     foreach log [glob -nocomplain $folder/spec/feedthrough/*_sample_*/run.log] {
