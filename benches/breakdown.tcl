@@ -1,0 +1,111 @@
+# Feedthrough at ss_cold with mismatch kept in one group of blocks at a time. Each group runs on
+# copies of the netlists in build/breakdown, where every device of the other blocks has its
+# mismatch switched off (mm_ok=0). The copies are schematics, so the drawn core is replaced by
+# its schematic here (--schematic), since its extracted netlist is written by signoff itself.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set groups {
+    receivers  {oravel_in oravel_den}
+    core       {oravel_core}
+    output     {oravel_sub oravel_tia oravel_servo}
+    reference  {oravel_ref}
+}
+set cells {oravel_ref oravel_in oravel_den oravel_core oravel_sub oravel_tia oravel_servo}
+set samples 30
+
+proc fail {message} {
+    puts stderr "breakdown: $message"
+    exit 1
+}
+
+# NETLIST COPIES
+proc quiet_copy {source target} {
+    set handle [open $source]
+    set lines [split [read $handle] \n]
+    close $handle
+    set out [open $target w]
+    set changed 0
+    foreach line $lines {
+        if {[regexp -nocase {^x\S*\s.*\s(sg13_(lv|hv)_(n|p)mos|cap_cmim|rhigh)\s} "$line "]} {
+            append line " mm_ok=0"
+            incr changed
+        }
+        puts $out $line
+    }
+    close $out
+    return $changed
+}
+
+# FIGURES
+# mean + 3 sigma is signoff's own statistic, read from its values table. Mean and sigma are
+# computed here from the figure that each sample printed, for the table only.
+proc read_row {folder samples} {
+    set path $folder/spec/values.csv
+    if {[catch {open $path} handle]} { fail "no values table at $path" }
+    # A 3sigma row has two lines, mean - 3 sigma and mean + 3 sigma, so the larger is taken.
+    set values {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^feedthrough,"[^"]*",([^,]+),} $line -> number]} {
+            if {![string is double -strict $number]} { fail "unreadable value in '$line'" }
+            lappend values $number
+        }
+    }
+    close $handle
+    if {[llength $values] == 0} { fail "no feedthrough row in $path" }
+    set value [tcl::mathfunc::max {*}$values]
+
+    set figures {}
+    foreach log [glob -nocomplain $folder/spec/feedthrough/*_sample_*/run.log] {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^feedthrough_pct_fs = (\S+)$} $text -> figure]
+            || ![string is double -strict $figure]} {
+            fail "no figure in $log"
+        }
+        lappend figures $figure
+    }
+    if {[llength $figures] != $samples} {
+        fail "[llength $figures] sample figures in $folder, expected $samples"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$figures] / double($samples)}]
+    set sum 0.0
+    foreach figure $figures { set sum [expr {$sum + ($figure - $mean) ** 2}] }
+    set sigma [expr {sqrt($sum / ($samples - 1))}]
+    return [list $mean $sigma $value]
+}
+
+set rows {}
+foreach {group members} $groups {
+    set folder build/breakdown/$group
+    file delete -force $folder
+    file mkdir $folder/netlist
+    foreach cell $cells {
+        set source build/netlist/$cell.spice
+        if {![file exists $source]} { fail "$source is missing, run make netlists" }
+        if {$cell in $members} {
+            file copy $source $folder/netlist/$cell.spice
+        } elseif {[quiet_copy $source $folder/netlist/$cell.spice] == 0} {
+            fail "no device lines found in $source"
+        }
+    }
+    set command [list signoff sim signoff/oravel.toml feedthrough --corner ss_cold \
+        --samples $samples -j 2 --schematic -D netlists=$folder/netlist --out $folder/signoff]
+    puts "running: [join $command]"
+    if {[catch {exec {*}$command >@stdout 2>@stderr}]} { fail "the $group run failed" }
+    lappend rows $group [join $members ", "] {*}[read_row $folder/signoff $samples] [join $command]
+}
+
+# TABLE
+puts ""
+puts [format "%-10s %-36s %8s %8s %12s" group blocks mean sigma "mean+3sigma"]
+foreach {group members mean sigma value command} $rows {
+    puts [format "%-10s %-36s %8.2f %8.2f %12.2f" $group $members $mean $sigma $value]
+}
+puts ""
+puts "Feedthrough in % FS, ss_cold, $samples samples, core as schematic. Commands:"
+foreach {group members mean sigma value command} $rows {
+    puts "  $group: $command"
+}
