@@ -75,4 +75,10 @@ for {set i 2} {$i <= 4} {incr i} {
 }
 mos lv_nmos MKC copysw top copycascode vss 10u 0.5u 1 "copy cascode, matches MKI"
 mos hv_nmos MCS copy div copysw vss 1u 0.5u 1 "copy switch"
+# WIRE LOADS
+wire_load x 6
+wire_load pin 14 "wire load, estimated, pad line"
+wire_load d 40 "wire load, estimated, K mirror gate line, larger units"
+wire_load out 38 "wire load, estimated, line to the core"
+wire_load copy 30 "wire load, estimated, line to the reference"
 done
