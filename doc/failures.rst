@@ -30,6 +30,35 @@ Floating-gate core
   crossover. The pair is 0.6u/1u and 0.6u/0.5u and the hold capacitor 15 pF. The servo's margin
   at tt went from 50.8 to 66 deg.
 
+Drawn core
+----------
+
+- **Cell saved under its path.** Magic saved the cell under its full path name, so the sign-off
+  found no cell oravel_core in the GDS. The script changes into the output folder first.
+- **Unshielded routing.** Neighbouring Metal3 and Metal4 lines put 58 to 70 fF between gates
+  and onto n6, from gate and signal tracks 0.44 um apart over long runs. Every floating-gate
+  line now runs between two vdd lines, which brings every coupling under 3 fF and costs about
+  210 fF from each gate to vdd (THD, below).
+- **Metal3 notch.** The kit's deck flagged M3.b where two 0.4 um via pads sat 0.05 um apart on a
+  0.36 um trunk. All wires are 0.4 um wide and the row's vdd via moved.
+- **Wrong first C_GD.** The first re-size used the schematic's pre-layout overlap and counted
+  the array's wiring (53.5 fF), and the core bench read 52.8% FS at tt. The extracted devices
+  run with pre_layout=0, whose overlap is 12.4 fF, and the array's wiring reaches every input
+  alike. A small-step weight measurement showed the diode inputs 28 fF light, and C_GD of
+  19.3 fF (overlap plus 6.9 fF of drain wiring) gives 2.8% FS. The schematic core keeps the
+  kit's pre-layout overlap, so it no longer balances its diode inputs, and only the extracted
+  core is simulated in the whole-circuit rows.
+- **Nodes A and B behind the open-loop impedance.** In the core bench, with nodes A and B behind
+  the common-gate device's 210 kohm, node B rose 50 mV at (+0.9, +0.9) Ib and the core read
+  5.4% FS. The bench holds them through 5 kohm, the regulated nodes' closed-loop level.
+- **Stale fault patch.** The diode fault patched schematic lines that the whole circuit no
+  longer simulates. It now changes the layout's capacitor list and rebuilds the layout.
+- **THD on the extracted core.** With the same receivers the THD at ss_cold was 1.94% with the
+  schematic core and 2.43% with the extracted one. Scaling the gates' wiring to the supplies to
+  30% on a copy of the extracted netlist gave 1.87% against 2.07%, so the shields' load on the
+  gates costs about 0.2 points there. Trimming the tracks unequally made C_T unequal and broke
+  ss_cold (5.9% FS), and equal trimming saved only 15 fF a gate.
+
 Receiver
 --------
 
@@ -150,6 +179,28 @@ Servo
   50 ms and the drift bench read 99% FS. The switch is now a series pair whose midpoint is tied
   to vrst once frozen.
 
+- **Trims ringing at the chop rate.** With an eightfold tail the trim loops crossed at
+  41 krad/s, while vout takes 30 to 40 us to settle after each flip of the test current, and
+  the trims rang +-8 mV at the chop rate. The tail is raised fourfold in the trim nulls, and
+  the servo's input is blanked (below).
+- **Null biased by the flip transient.** Each flip gives a 12 mV transient on vout lasting
+  about 30 us, and the integrator took it in, so the two half-periods ended up to 4.7 mV apart.
+  The sequencer's output blank shorts the servo's input to vmid in the first cycle after a flip.
+- **Offset of the servo's load.** With a 16u/2u load the trim drifted 0.06 mV/us while blanked:
+  its diode sat away from the output (vrst) level, a 2 mV offset that the output swap does not
+  cancel. The load is the vrst replica's device (40u/0.75u, 4 fingers), at the replica's density
+  with the fourfold tail; a twofold tail left 1.5 mV, and 80u/1.5u loads stopped with "timestep
+  too small".
+- **Trim gate leak and reference.** A thin-oxide pair on the held trim gate draws 4 pA at
+  ff_hot, so the trim transconductor is a thick-oxide nMOS pair with a pMOS mirror. Its
+  switches at the vclamp level were either too weak at ss_cold (thick oxide, 37 nS) or leaky at
+  ff_hot (thin oxide, 0.26 pA), so the trim is referred to vrst with the core's reset pair.
+- **Function after the nulls.** The function bench at tt read 5.87% FS with the nulls against
+  2.3% FS on the same circuit without them. Its four points give a gain error of -2.9%, an
+  origin of -1.4 mV and a term of about -2 mV linear in each input, of one sign in both
+  channels. A residue of that size follows from the origin offset being integrated with
+  alternating sign during the chopped nulls and frozen at one end. Not mended yet.
+
 Benches
 -------
 
@@ -169,11 +220,24 @@ Benches
   The supply is altered to its final value, the control lines are tied through 1 ohm, and the
   gates and holds through noiseless 1 Gohm ties.
 
+- **Bench speed with the nulls.** The nulls add 66 cycles before ready and a flip of the test
+  current every two cycles, and the circuit has grown to about 820 PSP devices (151 in the
+  extracted core). One millisecond of the function bench during warm-up takes 44 s (2,900 time
+  points, 12 ms of device load a point), against 32 s before, and the whole function bench takes
+  10 min at tt. reltol 1e-3 stopped with "timestep too small". Open.
+
 Open limits
 -----------
 
 - **Feedthrough.** 36% FS (hv K mirror) and then 28% FS (cascoded thin-oxide K mirror) at
-  mean plus 3 sigma over 30 samples at ss_cold, against 10%. The K mirror's ratio dominates:
-  one unit against six at about 2% each, and the standing bias doubles the current that the
-  ratio error applies to. No attempt at the limit itself has been made yet.
-- **Divider and drift at ss_cold.** Measured, not yet worked on.
+  mean plus 3 sigma over 30 samples at ss_cold, against 10%. With the offset nulls the same run
+  gave a mean of 1.69% FS, sigma 0.90 and mean plus 3 sigma 4.39% FS (before the last receiver
+  changes).
+- **THD at ss_cold.** The attempts so far: the three in the receiver section (3.0, 2.44, 1.95%
+  at tt), then K = 8 (2.77% at ss_cold), shorter K mirror cascodes (1.94% on the schematic core),
+  then the extracted core (2.07% with the regulated cascode). Not met on the extracted core.
+- **bw_high at ss_cold.** 31.8 kHz on the first circuit, 32.0 kHz with the new subtractor and
+  receivers, 36.1 kHz with the high-range Cf cut from 0.65 to 0.45 pF. Probes put the slow poles
+  at the M4 diode node and the K mirror's input. Not met.
+- **Divider and drift.** The divider's remaining error before the nulls is a term linear in the
+  inputs (7.9% at tt). Drift is not yet worked on.
