@@ -57,14 +57,15 @@ test: setup rules
 	tclsh tests/run_tests.tcl
 	$(PYTHON_EXE) tests/rules_tests.py
 
-# the typical-corner benches of the main figures, one after another
-TYPICAL := function static thd bw divider power startup
+# The typical-corner benches, one after another, and one table of their rows. A missed row
+# does not stop the others; only a bench that could not run fails the target.
+TYPICAL := function static thd bw divider power startup stability noise
 typical: all
-	for bench in $(TYPICAL); do signoff sim signoff/oravel.toml $$bench --corner tt || exit 1; done
-
-# FEEDTHROUGH BREAKDOWN
-# The feedthrough row at ss_cold with mismatch in one group of blocks at a time, printed as a
-# table. Four runs of 30 samples, so it is not part of CI.
-.PHONY: feedthrough-breakdown
-feedthrough-breakdown: all
-	tclsh benches/breakdown.tcl
+	@rm -rf build/typical
+	@for bench in $(TYPICAL); do \
+		signoff sim signoff/oravel.toml $$bench --corner tt --out build/typical/$$bench >build/typical.$$bench.log 2>&1; \
+		test -f build/typical/$$bench/spec/table.md || { echo "typical: $$bench left no table, see build/typical.$$bench.log" >&2; exit 1; }; \
+	done
+	@head -n 2 build/typical/function/spec/table.md
+	@for bench in $(TYPICAL); do tail -n +3 build/typical/$$bench/spec/table.md; done
+	@! grep -l "not measured" $(TYPICAL:%=build/typical/%/spec/table.md)
