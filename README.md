@@ -10,18 +10,20 @@ about mid-supply, in all four quadrants. In divider mode the denominator Ib come
 iden pin. The range pin selects Ib of 10 nA or 40 nA and scales Rf by four, so full scale
 holds. The core is a translinear loop of sg13_hv_pmos floating-gate devices in weak inversion,
 with predistorted input capacitors after Rodriguez-Villegas and Alam, "Ultra low power
-four-quadrant multiplier/two-quadrant divider circuit using FGMOS" (sections 3 and 4).
+four-quadrant multiplier/two-quadrant divider circuit using FGMOS" (sections 3 and 4). Every
+offset that is linear in one input is nulled at each reset, with no stored code.
 
 ```
  clk rst_n fg_reset pd range div
         |
-   oravel_seq (RTL, cosimulated) -- en mute clamp rst_fg rst_line hold nulling range_q div_q --> ready
-        |
- iin1 --> oravel_in --K(Iin1+Ib)--> n4 --+
- iin2 --> oravel_in --K(Iin2+Ib)--> n6 --+-- oravel_core --M3+M7--> node A --> oravel_tia --> vout
- iden --> oravel_in --K*Iden-----> n2 --+   (FG loop,   --M1+M5--> node B --> oravel_sub
-                                            reset pairs)     oravel_sub sinks node B's copy from node A
- oravel_ref: I0, Ib, pden, vmid, vclamp, vrst, ibout     oravel_servo: nulls vout through M5's gate
+   oravel_seq (RTL, cosimulated) -- en mute clamp rst_fg rst_line hold nulling inject_x/y chop
+        |                           blank drive_x/y tie_x/y range_q div_q --> ready
+ iin1 --> oravel_in (trim x) --K(Iin1+Ib)--> n4 --+
+ iin2 --> oravel_in (trim y) --K(Iin2+Ib)--> n6 --+-- oravel_core --M3+M7--> node A --> oravel_tia --> vout
+ iden --> oravel_den --------K*Ib or K*Id--> n2 --+   (FG loop,   --M1+M5--> node B --> oravel_sub
+                                                      drawn)          oravel_sub sinks node B's copy from node A
+ oravel_ref: I0, Ib, pden, vmid, vclamp, vrst, ibout
+ oravel_servo: one integrator of vout - vmid, switched to M5's line, then the y trim, then the x trim
 ```
 
 ## Results
@@ -67,17 +69,19 @@ the IHP SG13G2 PDK under `$PDK_ROOT`):
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the netlists and the sequencer, then runs the main benches at the typical corner |
+| `make typical` | builds the netlists, the layout and the sequencer, runs every typical-corner bench and prints one table of rows, figures and limits; it fails only where a bench could not run |
 | `make test` | runs the tests of the project's own measurement code |
 
-`.ci/run` builds everything from source, runs `make test` and then
-`signoff run signoff/oravel.toml`, and prints `signoff/pending`.
+`.ci/run` builds everything from source, runs `make test`, then `signoff run` on both
+configurations (`signoff/oravel_core.toml`, the drawn core alone, and `signoff/oravel.toml`, the
+whole circuit), and prints `signoff/pending`.
 
 The project needs `signoff`, the sign-off command installed on this machine. It runs every
 bench at the locked corners, with fixed-seed mismatch where a row asks for it, and holds each
 figure to the specification. Its last line is the verdict. Only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list. Besides `signoff`,
-the build uses ngspice, xschem, Icarus Verilog, Yosys and OpenROAD-flow-scripts, all as
+the build uses ngspice, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys and
+OpenROAD-flow-scripts, all as
 installed on this machine, and Debian's `tcl` and `patch`, which `make` installs where they
 are missing.
 
@@ -98,40 +102,59 @@ are missing.
 
 ## Design
 
-- **Core** (`oravel_core`). Seven 240u/0.75u sg13_hv_pmos devices in 16 fingers run at 60 nA
-  in both ranges. M1, M3 and M7 share the floating gates of M2, M4 and M6, and M5's gate carries
-  a dummy. Every input has the weight 0.25 of a total gate capacitance of about 1.4 pF. Diode
-  inputs are Cin - C_GD with C_GD put back to vdd, C_GD being 41 fF from the kit's overlap model
-  until the core is drawn. Each gate is reset through a series pair of sg13_hv_pmos switches
-  whose midpoint is held at the line once the pair opens. The switch wells sit on their own
-  sources, so the gate-side junction sees only the few mV between gate and midpoint.
-- **Receivers** (`oravel_in`, three instances). A common-gate pMOS under a small amplifier
-  holds the pin at vmid. Ib and a standing Ib are added at the pin, and the standing part is
-  returned at the output, so the pin device and the K mirror never run below 1.1 Ib. The K
-  mirror (6 at the low range, 1.5 at the high range) is cascoded sg13_lv_nmos. The denominator
-  receiver is muted in multiplier mode and takes the iden pin in divider mode, where its copy
-  output feeds pden.
-- **Subtractor** (`oravel_sub`). A common-gate pMOS under an amplifier holds node B at vmid,
-  and a stacked-diode cascode mirror sinks node B's current from node A.
-- **TIA** (`oravel_tia`). A two-stage Miller OTA with a 4.1 Mohm rhigh string (six segments of
-  0.5u/211u) and Cf of 1.51 pF at the low range and 0.49 pF at the high range. Its bias
-  follows the range pin.
-- **Servo** (`oravel_servo`). An integrator of 5 nA tail onto a 15 pF capacitor that floats on
-  vrst drives M5's reset line while the inputs are muted, so vout equals vmid at the origin
-  with every mismatch in it. It freezes when rst_fg opens.
+- **Core** (`oravel_core`, drawn). Seven 240u/0.75u sg13_hv_pmos devices run at 80 nA in both
+  ranges. M1, M3 and M7 share the floating gates of M2, M4 and M6, and M5's gate carries a
+  dummy. Each pair is one diffusion of 32 fingers with end dummies, drains ordered ABBA. The
+  input capacitors are 7.6u cap_cmim units in a 5 x 7 common-centroid array, four units to an
+  input of 351 fF. Diode inputs are Cin - C_GD with C_GD put back to vdd, where C_GD is 19.3 fF
+  read from the drawn device (overlap with pre_layout=0 plus the drain wiring). Every gate is
+  reset through a series pair of sg13_hv_pmos switches whose midpoint is held at the line once
+  the pair opens. The layout is written by `layout/oravel_core.tcl` (Magic) and its picture is
+  `doc/oravel_core_layout.png`.
+- **Signal receivers** (`oravel_in`, x and y). A common-gate pMOS under a small amplifier holds
+  the pin at vmid. Ib and a standing Ib are added at the pin, and the standing part is returned
+  at the output, so the pin device and the K mirror never run below 1.1 Ib. The K mirror (8 at
+  the low range, 2 at the high range) is cascoded sg13_lv_nmos, and an amplifier holds the
+  output units' drains at the input unit's level. Each receiver has a test-current switch
+  (+-Ib/2 from pden units) and a trim transconductor on a held 10.6 pF gate, adding up to
+  +-Ib/2 ahead of the K mirror.
+- **Denominator receiver** (`oravel_den`). The same pin regulation and K mirror with units of
+  four times the area and no standing bias. It is muted in multiplier mode, where it gives M2
+  K*Ib from pden, and in divider mode it takes the iden pin and its copy feeds pden.
+- **Subtractor** (`oravel_sub`). A common-gate pMOS in its own well holds node B at vmid over a
+  self-cascode nMOS mirror that sinks node B's current from node A.
+- **TIA** (`oravel_tia`). A two-stage Miller OTA with a 3.1 Mohm rhigh string (six segments of
+  0.5u/160u) and Cf of 1.98 pF at the low range and 0.45 pF at the high range.
+- **Servo** (`oravel_servo`). One integrator of vout - vmid with an 8u/16u input pair. Its
+  output goes to M5's reset line during the FG reset, then to the y trim and the x trim, each
+  through its own series pair with a held midpoint. In the trim nulls its tail is raised
+  fourfold and its mirror is swapped with the test current's sign.
 - **Reference** (`oravel_ref`). A weak-inversion beta multiplier with start-up gives I0 = 10 nA,
   Ib, the bias lines, class-AB vmid and vclamp followers, the vrst replica and ibout.
-- **Sequencer** (`rtl/oravel_seq.sv`). After rst_n or on leaving power-down it waits 17 cycles
-  for the reference, then holds the reset for 32 cycles with the servo running, opens rst_fg,
-  opens rst_line a cycle later and closes hold a cycle after that, releases the clamps and the
-  mute, and raises ready four cycles later. pd acts without a clock and leaves a reset pending,
-  and ready is low while range or div differs from its latched value. In the benches it runs
-  under ngspice's d_cosim with Icarus, and its outputs reach the analog blocks through
-  sg13g2_buf_1 cells at transistor level.
+- **Sequencer** (`rtl/oravel_seq.sv`). The sequence below, under ngspice's d_cosim with Icarus
+  in every bench, its outputs reaching the analog blocks through sg13g2_buf_1 cells.
 
-Each leaf cell is an xschem schematic written by the Tcl script of the same name in `xschem/`,
-and the Makefile netlists it into `build/netlist/`. The top level, `spice/oravel_top.spice`,
-is hand-written.
+The reset and null sequence, in cycles of clk (32.768 kHz):
+
+| Phase | Cycles | What happens |
+|---|---|---|
+| warm-up | 17 | after en rises or rst_n is released; switches closed, servo on M5's line |
+| FG reset | 32 | inputs muted, diode nodes clamped, trims reset to zero |
+| freeze | 2 | rst_fg opens, rst_line a cycle later, hold a cycle after that |
+| null y | 32 | test current +-Ib/2 in x, sign + + - - from the first cycle, servo on the y trim |
+| freeze | 1 | servo output opens before the trim's midpoint tie closes |
+| null x | 32 | test current in y, servo on the x trim |
+| freeze | 1 | as above |
+| settle | 4 | test current off, mutes released, then ready |
+
+Ready rises about 124 cycles (3.8 ms) after rst_n. pd acts without a clock and leaves a reset
+pending, ready is low while range or div differs from its latched value, a rising edge of
+fg_reset starts the sequence again, and clk may stop once ready is high.
+
+Each schematic leaf is written by the Tcl script of the same name in `xschem/`, carries named
+wire-load estimates (CW instances), and is netlisted by the Makefile into `build/netlist/`. The
+top level, `spice/oravel_top.spice`, is hand-written. The whole-circuit benches simulate the
+extracted core and the schematics of every other block.
 
 ## Verification
 
@@ -140,7 +163,16 @@ digital pins through 1 kohm with 5 ns edges, Norton sources of 200 Mohm and 1 pF
 vmid and scaled to the Ib read at ibout, 2 pF on vout, and a replica of the feedback resistor
 from which Rf is read. Floating gates have no DC solution, so every bench starts from a supply
 ramp in transient and runs the sequencer's reset. Each bench's measurement is a file in
-`benches/measure/`, and `tests/` feeds the same files signals with known answers.
+`benches/measure/`, and `tests/` feeds the same files signals with known answers. Every stimulus
+time counts from one sequence length in the harness.
+
+The drawn core has its own configuration with one bench, `benches/core.sp`: the core alone, its
+diode nodes fed K*(Ib + Iin) through the receivers' output admittance (`benches/blocks/in_output.sp`)
+and nodes A and B held at vmid through 5 kohm. `layout/rules.py` measures LU.b and the
+wide-metal spacing on the core's GDS (`make rules`), with drawn cases in `tests/rules_tests.py`.
+The noise bench ties every floating gate and hold through a noiseless 1 Gohm to its read voltage
+after the transient reset and runs .noise; it is an estimate from .noise, since ngspice has no
+periodic noise analysis.
 
 The leak of one reset pair (`benches/leak.sp`, run by
 `signoff sim signoff/oravel.toml leak --corner CORNER --at temp=70`, schematic) against the
@@ -157,7 +189,6 @@ is -0.75 fA at ss and -1.54 fA at ff, against the plan's 1.5 fA.
 
 ## Not yet done
 
-The pending list, `signoff/pending`, holds every row that is not met and every part of the
-specification that is not built yet. The core is not drawn, so no row has run on an extracted
-layout. The Verilog-A model, the noise bench, the layout fault and the model fault are still to
-come.
+`signoff/pending` holds every row that is not met and every part that is not built yet: the
+Verilog-A model and its fault, the crossings, the feedthrough breakdown's run, and the bench
+speed, which puts every whole-circuit bench over 2 minutes at one corner since the nulls.
