@@ -235,7 +235,11 @@ Open limits
   changes).
 - **THD at ss_cold.** The attempts so far: the three in the receiver section (3.0, 2.44, 1.95%
   at tt), then K = 8 (2.77% at ss_cold), shorter K mirror cascodes (1.94% on the schematic core),
-  then the extracted core (2.07% with the regulated cascode). Not met on the extracted core.
+  then the extracted core (2.07% with the regulated cascode, 2.20% with the nulls). A layout with
+  the gate lines 1.2 um off their shields cut the gates' wiring to the supplies from about
+  230 fF to 120 fF and gave 1.99% at ss_cold, but the whole-circuit static error at ff_hot went
+  from 5.9% to 10.6% FS (5.3% with the lost capacitance put back on a copy of its netlist), so
+  that layout was not taken. Not met on the extracted core.
 - **bw_high at ss_cold.** 31.8 kHz on the first circuit, 32.0 kHz with the new subtractor and
   receivers, 36.1 kHz with the high-range Cf cut from 0.65 to 0.45 pF. Probes put the slow poles
   at the M4 diode node and the K mirror's input. Not met.

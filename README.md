@@ -28,39 +28,49 @@ offset that is linear in one input is nulled at each reset, with no stored code.
 
 ## Results
 
-Figures from one `signoff run signoff/oravel.toml` on 2026-12-24, all from the schematic
-netlists (no layout is drawn yet), at the locked corners: tt (1.2 V, 27 C), ss_cold (1.08 V,
-0 C, slow process and passives) and ff_hot (1.32 V, 70 C, fast). Rows that name no range give
-the worse of the two ranges.
+Figures from one `.ci/run` in a clean clone on 2026-12-24 (`signoff run signoff/oravel.toml`),
+with the extracted core and the schematics of every other block (signoff labels these rows
+"schematic" because the other leaves are), at the locked corners: tt (1.2 V, 27 C), ss_cold
+(1.08 V, 0 C, slow process and passives) and ff_hot (1.32 V, 70 C, fast). Rows that name no
+range give the worse of the two ranges. The core alone, extracted, is from
+`signoff run signoff/oravel_core.toml` in the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, four quadrants and origin | <= 5% FS | 3.95 | | | met |
-| function | <= 5% FS | 3.95 | 4.98 | 14.97 | missed at ff_hot |
-| static_error | <= 5% FS | 4.16 | 5.04 | 15.98 | missed at ss_cold and ff_hot |
-| thd, low range | <= 2% | 1.95 | 2.94 | 1.87 | missed at ss_cold |
-| bw_low | >= 12 kHz | 18.4 | 18.5 | no figure | ff_hot not measured |
-| bw_high | >= 40 kHz | 47.2 | 31.8 | no figure | missed at ss_cold |
-| feedthrough, mean + 3 sigma of 30 samples | <= 10% FS | | 27.8 | | missed |
-| divider_error | <= 5% | 24.8 | 15.7 | 115.6 | missed |
-| drift, 1 ms to 100 ms, 70 C | <= 1% FS | | 0.96 | 0.010 | met |
-| power, low range | <= 1.5 uW | 1.26 | | | met |
-| stability, least phase margin | >= 60 deg | 66.1 | withheld | withheld | missed |
-| startup | <= 500 us | 64.1 | 99.1 | 50.0 | met |
-| dynamic_range (stretch) | >= 40 dB | | | | no bench yet |
-| drift_1s (stretch), 70 C | <= 1% FS | | 18.2 | 0.15 | missed |
+| function_tt, four quadrants and origin | <= 5% FS | 5.87 | | | missed |
+| function | <= 5% FS | 5.87 | 2.27 | 10.05 | missed at tt and ff_hot |
+| static_error | <= 5% FS | 6.57 | 9.48 | 9.09 | missed |
+| thd, low range | <= 2% | 1.60 | 2.20 | 1.32 | missed at ss_cold |
+| bw_low | >= 12 kHz | 20.2 | 19.9 | 36.1 | met |
+| bw_high | >= 40 kHz | 54.4 | 36.2 | 94.7 | missed at ss_cold |
+| feedthrough, mean + 3 sigma of 30 samples | <= 10% FS | | 4.84 | | met |
+| divider_error | <= 5% | 7.54 | 3.92 | 20.08 | missed at tt and ff_hot |
+| drift, 1 ms to 100 ms, 70 C | <= 1% FS | | 0.43 | 0.32 | met |
+| power, low range | <= 1.5 uW | 1.44 | | | met |
+| stability, least phase margin | >= 60 deg | 66.9 | 24.4 | 58.8 | missed at ss_cold and ff_hot |
+| startup | <= 500 us | 77.5 | 106.8 | 41.9 | met |
+| dynamic_range (stretch) | >= 40 dB | voided | | | the run is voided (see pending) |
+| drift_1s (stretch), 70 C | <= 1% FS | | 108.6 | 42.6 | missed |
 | model_thd | <= 0.3 pp | | | | no model yet |
 | logic_bench, failed checks | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
-| flow_setup, worst slack | >= 0 ns | 18309 | | | met |
-| flow_hold, worst slack | >= 0 ns | 0.098 | | | met |
+| flow_setup, worst slack | >= 0 ns | 18308 | | | met |
+| flow_hold, worst slack | >= 0 ns | 0.104 | | | met |
 | flow_drc, route violations | 0 | 0 | | | met |
+| core_static, core alone (extracted) | <= 5% FS | 2.77 | 2.54 | 4.33 | met |
 
-The flow figures come from the stock OpenROAD flow on the sequencer alone, timed at its slow
-and fast corners with a 5% derate. The static bench also reads how far nodes A and B move over
-the sweep: at most 0.28 mV and 2.6 mV. Both planted faults (a diode input at the full Cin,
-and the hold switch closing on the edge that opens rst_line) are caught. What is missed is
-explained in `signoff/pending` and `doc/failures.rst`.
+The feedthrough's 30 samples at ss_cold have a mean of 1.96% FS and a sigma of 0.96% FS. The
+drawn core has zero DRC errors and matches its schematic. The project's own rule script reads
+2.2 um as the farthest N+ area from a substrate tie (LU.b, 20 um) and 0.40 um as the least
+spacing beside a wide Metal2 to Metal4 line. The planted logic fault and the planted layout fault
+(the clamps' substrate tie too far) are caught. The planted diode fault is aimed at function_tt,
+which misses without it, so the run could not judge it. The static bench's nodes A and B move at
+most 0.70 mV over the sweep. The sign-off run took 53 minutes on 8 cores.
+
+Before the offset nulls, on the same receivers and extracted core, function at tt read 2.3% FS
+and the divider 7.9% at tt (`signoff sim signoff/oravel.toml BENCH --corner tt`). The nulls took
+feedthrough from 27.8% to 4.84% FS and left a residue linear in each input that is still to be
+found (`doc/failures.rst`).
 
 ## Quick start
 
