@@ -69,3 +69,10 @@ typical: all
 	@head -n 2 build/typical/function/spec/table.md
 	@for bench in $(TYPICAL); do tail -n +3 build/typical/$$bench/spec/table.md; done
 	@! grep -l "not measured" $(TYPICAL:%=build/typical/%/spec/table.md)
+
+# FEEDTHROUGH BREAKDOWN
+# The feedthrough row at ss_cold with mismatch in one group of blocks at a time, printed as a
+# table. Four runs of 30 samples, so it is not part of CI.
+.PHONY: feedthrough-breakdown
+feedthrough-breakdown: all
+	tclsh benches/breakdown.tcl

@@ -75,6 +75,7 @@ for {set i 2} {$i <= 4} {incr i} {
 }
 mos lv_nmos MKC copysw top copycascode vss 10u 0.5u 1 "copy cascode, matches MKI"
 mos hv_nmos MCS copy div copysw vss 1u 0.5u 1 "copy switch"
+
 # WIRE LOADS
 wire_load x 6
 wire_load pin 14 "wire load, estimated, pad line"
