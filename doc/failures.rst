@@ -231,8 +231,8 @@ Open limits
 
 - **Feedthrough.** 36% FS (hv K mirror) and then 28% FS (cascoded thin-oxide K mirror) at
   mean plus 3 sigma over 30 samples at ss_cold, against 10%. With the offset nulls the same run
-  gave a mean of 1.69% FS, sigma 0.90 and mean plus 3 sigma 4.39% FS (before the last receiver
-  changes).
+  gave a mean of 1.69% FS, sigma 0.90 and mean plus 3 sigma 4.39% FS before the last receiver
+  changes, and 1.96% FS, sigma 0.96 and 4.84% FS in the clean-clone sign-off run. Met.
 - **THD at ss_cold.** The attempts so far: the three in the receiver section (3.0, 2.44, 1.95%
   at tt), then K = 8 (2.77% at ss_cold), shorter K mirror cascodes (1.94% on the schematic core),
   then the extracted core (2.07% with the regulated cascode, 2.20% with the nulls). A layout with
@@ -243,5 +243,8 @@ Open limits
 - **bw_high at ss_cold.** 31.8 kHz on the first circuit, 32.0 kHz with the new subtractor and
   receivers, 36.1 kHz with the high-range Cf cut from 0.65 to 0.45 pF. Probes put the slow poles
   at the M4 diode node and the K mirror's input. Not met.
-- **Divider and drift.** The divider's remaining error before the nulls is a term linear in the
-  inputs (7.9% at tt). Drift is not yet worked on.
+- **Divider.** Before the nulls the remaining error was a term linear in the inputs (7.9% at tt).
+  With the nulls the sign-off run reads 7.54% at tt, 3.92% at ss_cold and 20.1% at ff_hot. The
+  nulls run at a denominator of 0.8 Ib; the cause at ff_hot is not analysed yet.
+- **Drift.** With the trims' holds in the circuit the sign-off run reads 0.43% FS at ss and
+  0.32% FS at ff, 70 C, against 1%. The stretch row over 1 s reads 109% and 43% FS.
