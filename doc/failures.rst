@@ -196,10 +196,28 @@ Servo
   switches at the vclamp level were either too weak at ss_cold (thick oxide, 37 nS) or leaky at
   ff_hot (thin oxide, 0.26 pA), so the trim is referred to vrst with the core's reset pair.
 - **Function after the nulls.** The function bench at tt read 5.87% FS with the nulls against
-  2.3% FS on the same circuit without them. Its four points give a gain error of -2.9%, an
-  origin of -1.4 mV and a term of about -2 mV linear in each input, of one sign in both
-  channels. A residue of that size follows from the origin offset being integrated with
-  alternating sign during the chopped nulls and frozen at one end. Not mended yet.
+  2.3% FS on the same circuit without them. Its four points gave a gain error of -2.9%, an
+  origin of -1.4 mV and a term of about -1% FS linear in each input, of one sign in both
+  channels. The trims and vout, read every cycle in a copy of that run, showed two causes.
+  The fourfold tail settled a trim within one integrating cycle, so each trim followed the
+  sign of the origin offset and froze at the last sign, 0.9 mV from its mean. And at the M5
+  null, with the 5 nA tail, the 40u/0.75u load's diode sat 50 mV above the output level, which
+  left -1.1 mV at vout and raised M5's gate by 0.72 mV. With the tail at 5 nA in every null
+  and 20u/1.5u loads, the sawtooth shrank to 0.2 mV, but the diode now sat 14 mV under the
+  trim level. That left 0.7 mV of offset that the swap cannot remove, and the linear terms
+  stayed at -0.9% FS. The loads are now four 10u/0.75u units each, two in series by two in
+  parallel, whose diode sits within 0.3 mV of the vrst replica at every corner from -10 to
+  70 C. In the same copy the linear terms fell to -0.15% and -0.23% FS, the origin to
+  0.02% FS, and the worst point to 2.88% FS.
+- **Gain deficit after the nulls.** The -2.4% gain that remains was read from ammeters on the
+  diode lines, nodes A and B and the TIA input in a copy of the function run at tt. The
+  receivers' slopes agree with the denominator's within 0.2%. The copies M3 and M7 carry 0.43%
+  less than their diodes at the origin and 0.86% less at (+0.9, +0.9) Ib, because their drains
+  sit at vmid (0.6 V) while the diodes' drains sit 0.09 to 0.19 V lower, and the subtractor
+  copies node B 0.43% high. The M5 null balances nodes A and B at the origin by lowering I5, so
+  it sets M5 1.7% under I4*I6/I2, and that is a gain error of the product. Cascodes that hold
+  the copies' drains at their diodes' levels would remove it. They are not built, because the
+  row it affects is met (function 2.88% FS at tt).
 
 Benches
 -------
@@ -224,7 +242,14 @@ Benches
   current every two cycles, and the circuit has grown to about 820 PSP devices (151 in the
   extracted core). One millisecond of the function bench during warm-up takes 44 s (2,900 time
   points, 12 ms of device load a point), against 32 s before, and the whole function bench takes
-  10 min at tt. reltol 1e-3 stopped with "timestep too small". Open.
+  10 min at tt. reltol 1e-3 stopped with "timestep too small". A copy of the function run to
+  5.5 ms puts 17,500 points in it, 18 ms each. In the nulls each clock edge that switches the
+  servo or a test current takes 60 to 100 points within 100 ns. The XSPICE bridges make ngspice
+  cut trtol to 1. With xtrtol=7 a run to 2.2 ms took 20% fewer points and 22% less time and
+  moved the trims by 0.01 mV, but the whole function run stopped at 98 us with "timestep too
+  small" at vmid, so the option is not used. A maximum step of 10 us instead of 1 us saved 10%
+  and moved the (+0.9, +0.9) point by 0.4% FS. KLU was slower than Sparse on the same window.
+  Open.
 
 Open limits
 -----------

@@ -26,21 +26,32 @@ tgate SIM vmid ina blank blank_n vdd vss
 # and the 4.1 Mohm TIA crosses near 25 krad/s with the hold capacitor at tt, below the TIA's pole
 # and below the pole of M5's reset pair, which falls to about 6 kHz at ss_cold.
 # The tail switches turn the amplifier off outside the three nulls.
+# The trim loops run at the same tail. A fourfold tail settled a trim within each integrating
+# cycle, so the trim followed the origin offset's sign and froze at the last one: about 0.9 mV
+# on each trim gate and a term of about -1% FS linear in each input.
 mos lv_nmos MT1 tail nbias tailmid vss 1u 10u 1 "I0 unit, upper half of a 5 nA tail"
 mos lv_nmos MT2 tailmid nbias tailsw vss 1u 10u 1 "I0 unit, lower half of a 5 nA tail"
 mos lv_nmos MTS tailsw nulling vss vss 0.5u 0.5u 1 "tail switch, M5 null"
 mos lv_nmos MTSY tailsw drive_y vss vss 0.5u 0.5u 1 "tail switch, y trim null"
 mos lv_nmos MTSX tailsw drive_x vss vss 0.5u 0.5u 1 "tail switch, x trim null"
 
-# The pair's offset is 3.9 mV um * sqrt(2 / 128 um2) = 0.49 mV (1 sigma). The thick-oxide load
-# is the vrst replica's device and runs at its density in the trim nulls, so the diode sits at the output's
-# level and leaves little systematic offset. The output swap cannot remove that one, since it
-# has the same sign in both positions, and a 16u/2u load left 2 mV of it. The load's own
-# 1.2 mV is removed by the swap in the trim nulls and counts only at the M5 null.
+# The pair's offset is 3.9 mV um * sqrt(2 / 128 um2) = 0.49 mV (1 sigma). Each load carries
+# 2.5 nA and is built from four 10u/0.75u units of the vrst replica's length, two in series by
+# two in parallel, so it runs at the replica's density and the diode sits within 0.3 mV of vrst
+# at every corner from -10 to 70 C. The output side sits at the held line's level, near vrst, in
+# all three nulls, and the swap cannot remove an offset from a level difference, since it has
+# the same sign in both positions. A 40u/0.75u load left the diode 50 mV off (-1.1 mV at the M5
+# null), and a 20u/1.5u one 14 mV off (0.7 mV in the trim nulls, about -0.9% FS linear in each
+# input).
 mos lv_nmos MNA da ina tail vss 8u 16u 1 "input pair, weak inversion"
 mos lv_nmos MNB db vmid tail vss 8u 16u 1 "input pair, weak inversion"
-mos hv_pmos MLA da load vdd vdd 40u 0.75u 4 "mirror load, as the vrst replica"
-mos hv_pmos MLB db load vdd vdd 40u 0.75u 4 "mirror load, as the vrst replica"
+foreach {side drain} {A da B db} {
+    set middle load_$side
+    mos hv_pmos ML${side}1 $middle load vdd vdd 10u 0.75u 1 "mirror load, upper unit"
+    mos hv_pmos ML${side}2 $middle load vdd vdd 10u 0.75u 1 "mirror load, upper unit"
+    mos hv_pmos ML${side}3 $drain load $middle vdd 10u 0.75u 1 "mirror load, lower unit"
+    mos hv_pmos ML${side}4 $drain load $middle vdd 10u 0.75u 1 "mirror load, lower unit"
+}
 
 # OUTPUT SWAP
 # While chop is high the mirror's diode and output sides trade places, which inverts the
@@ -51,21 +62,6 @@ tgate SDA load da chop_n chop vdd vss 1u 0.5u
 tgate SDB load db chop chop_n vdd vss 1u 0.5u
 tgate SOB drive db chop_n chop vdd vss 1u 0.5u
 tgate SOA drive da chop chop_n vdd vss 1u 0.5u
-
-# TRIM NULL BOOST
-# Three more tail pairs raise the tail fourfold in the trim nulls, which puts the load at the
-# vrst replica's density. The trim loop's gain is gm * gm_trim * Rf/2 over the 10.6 pF hold,
-# about 0.85 gm / C, and the blanking halves its average, so the null settles within a few
-# chop periods. An eightfold tail without blanking crossed at 41 krad/s and rang at the chop
-# rate. A twofold one left the load off the output's level and 1.5 mV of error at the null.
-# The origin offset of vout is integrated with alternating sign and leaves a sawtooth on the
-# hold of about 0.8 times that offset.
-for {set i 1} {$i <= 3} {incr i} {
-    mos lv_nmos MB${i}A tail nbias boostmid$i vss 1u 10u 1 "I0 unit, boost"
-    mos lv_nmos MB${i}B boostmid$i nbias boostsw vss 1u 10u 1 "I0 unit, boost"
-}
-mos lv_nmos MBSY boostsw drive_y vss vss 0.5u 0.5u 1 "boost switch, y trim null"
-mos lv_nmos MBSX boostsw drive_x vss vss 0.5u 0.5u 1 "boost switch, x trim null"
 
 # M5 LINE
 # The hold capacitor sits between vnull and vrst, so vnull starts at vrst and only the
