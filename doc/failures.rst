@@ -237,6 +237,16 @@ Benches
   10 Gohm did not converge (Newton, gmin and source stepping and the transient op all failed).
   The supply is altered to its final value, the control lines are tied through 1 ohm, and the
   gates and holds through noiseless 1 Gohm ties.
+- **Noise run voided by the cosimulation.** With the offset nulls the ``op`` after the transient
+  reinitialised d_cosim, and Icarus runs its simulation only once in an ngspice process ("This
+  VVP simulation has already run"). A second circuit that still holds the sequencer fails the
+  same way. The op and .noise now run in a second circuit loaded with ``source``: run.sp behind
+  an empty sequencer, the control lines on sources and every other node of the device held at
+  its read voltage through 1e12 H. The whole device had no DC solution with the 1 Gohm ties or
+  with nodesets at the read state, and the transient-op fallback started from the failed
+  iterate and once converged at vdd = 0 V (88.4 dB, a false figure). The inductors are shorts
+  at DC and open in the noise band, where the floating gates float as on the chip. At tt the
+  bench reads 49.1 dB (``signoff sim ... noise --corner tt``, schematic with the extracted core).
 
 - **Bench speed with the nulls.** The nulls add 66 cycles before ready and a flip of the test
   current every two cycles, and the circuit has grown to about 820 PSP devices (151 in the

@@ -180,9 +180,12 @@ The drawn core has its own configuration with one bench, `benches/core.sp`: the 
 diode nodes fed K*(Ib + Iin) through the receivers' output admittance (`benches/blocks/in_output.sp`)
 and nodes A and B held at vmid through 5 kohm. `layout/rules.py` measures LU.b and the
 wide-metal spacing on the core's GDS (`make rules`), with drawn cases in `tests/rules_tests.py`.
-The noise bench ties every floating gate and hold through a noiseless 1 Gohm to its read voltage
-after the transient reset and runs .noise; it is an estimate from .noise, since ngspice has no
-periodic noise analysis.
+The noise bench runs the reset in transient with the sequencer cosimulated, then loads the same
+deck a second time with the sequencer replaced by sources at the read levels and every other
+node held at its read voltage through 1e12 H, and runs .op and .noise there (`benches/noise_op.sp`,
+`benches/noise_pins.tcl`). The holds are the DC stand-in for the floating gates and holds: a
+short at the operating point and open in the noise band. It is an estimate from .noise, since
+ngspice has no periodic noise analysis.
 
 The leak of one reset pair (`benches/leak.sp`, run by
 `signoff sim signoff/oravel.toml leak --corner CORNER --at temp=70`, schematic) against the
