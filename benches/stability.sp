@@ -205,8 +205,9 @@ set worst = 1000
 
 * A failed operating point falls back to a transient long enough for the servo's hold
 * capacitor, instead of the default 10 us that leaves it unsettled. Gmin stepping fails on the
-* servo part at ss_cold.
-optran 1 1 1 10u 10m 0
+* servo part at ss_cold. With 10 us steps the transient stopped with "timestep too small" in one
+* of the servo parts at tt and ss_cold, and with a supply ramp it settled off the null.
+optran 1 1 1 1u 10m 0
 
 foreach part 1 2 3 4 5
   alterparam part = $part

@@ -122,8 +122,10 @@ in ``signoff/pending``.
      - Divider 24.8% at tt and 116% at ff_hot: the denominator copy does not track Id
      - Blocks divider
      - The denominator receiver is its own cell (oravel_den) without standing bias, and its idle
-       copy units are cut at the drain (each leaked 0.2 nA at tt)
-     - divider bench, every corner
+       copy units are cut at the drain (each leaked 0.2 nA at tt). With the nulls, ff_hot showed
+       thin-oxide mirrors near their own off current: the iden receiver's units are 2u/80u with
+       regulated copy drains, and the receivers' trim tail is thick-oxide
+     - divider bench, every corner; ammeters in doc/failures.rst
    * - 18
      - THD 2.94% at ss_cold, bw_high 31.8 kHz at ss_cold, no crossing found at ff_hot
      - Blocks thd, bw_high, bw_low
@@ -134,15 +136,19 @@ in ``signoff/pending``.
      - Node B does not regulate at 450 nA at ss_cold (stacked diodes under vmid); the servo loop
        has 25 degrees at ss_cold; the stability figure is withheld at two corners
      - Blocks stability, risks static
-     - Wide-swing cascode with its own bias in the subtractor; the servo compensated for each of
-       its loops
+     - Self-cascode mirror in the subtractor (node B within 0.7 mV). The servo's loop through M5
+       keeps 25 degrees at ss_cold: three slower M5 nulls reached 62 to 87 degrees, but the
+       bench's operating point then failed or did not settle (doc/failures.rst), so the row is
+       pending
      - stability bench, a figure at every corner
    * - 20
      - A common gain deficit of about 3.5% at tt in all four quadrants
      - Risks static and function
-     - Found at its cause: the K mirror's output units 2.5% above the input unit, turned into a DC
-       error by the standing bias, and the core's predistortion residual at (+0.9, +0.9) Ib
-     - function and static benches, every corner
+     - Found at its cause: the K mirror's output units 2.5% above the input unit (regulated output
+       cascode). With the nulls, the copies M3 and M7 run 0.4 to 0.9% under their diodes because
+       their drains sit at vmid, and the M5 null turns that imbalance into a gain error of about
+       -2.4% at tt and -4.3% at ff_hot; not repaired
+     - function and static benches, every corner; ammeters in doc/failures.rst
    * - 21
      - Schematics simulated without estimated wire loads
      - Weakens verification
@@ -151,8 +157,9 @@ in ``signoff/pending``.
    * - 22
      - No noise bench: .noise has no operating point for a floating gate
      - Leaves dynamic_range unmeasured
-     - After the transient reset each gate and hold is tied through 1 Tohm to a source at its
-       read voltage, then .op and .noise, said so in the bench
+     - After the transient reset the deck is loaded again with the sequencer replaced by sources
+       and every node held at its read voltage through 1e12 H, then .op and .noise, said so in the
+       bench (ties of 1 Tohm to 1 Gohm gave no operating point)
      - noise bench at tt
    * - 23
      - Drift 0.96% FS at ss, 70 C, against 1% before layout; drift_1s 18% FS on no list
@@ -163,8 +170,10 @@ in ``signoff/pending``.
      - A one-sided null cannot settle at ss_cold: its loop gain follows the untrimmed other
        channel
      - Blocks feedthrough
-     - Chopped test current with the servo's sign following it, servo tail raised during the
-       trim nulls, 32 cycles each, holds of at least 9.4 pF, trims zeroed at each FG reset
+     - Chopped test current with the servo's sign following it, 32 cycles each, holds of at least
+       9.4 pF, trims zeroed at each FG reset. A raised servo tail settled each trim within one
+       cycle and froze it at the last sign, so the tail stays at 5 nA on loads at the vrst
+       replica's density
      - feedthrough bench; stability bench prints the trim loops
    * - 25
      - The denominator receiver's bias error (sigma about 5.8% of Ib) and the K ratios stay as

@@ -279,7 +279,26 @@ Open limits
   receivers, 36.1 kHz with the high-range Cf cut from 0.65 to 0.45 pF. Probes put the slow poles
   at the M4 diode node and the K mirror's input. Not met.
 - **Divider.** Before the nulls the remaining error was a term linear in the inputs (7.9% at tt).
-  With the nulls the sign-off run reads 7.54% at tt, 3.92% at ss_cold and 20.1% at ff_hot. The
-  nulls run at a denominator of 0.8 Ib; the cause at ff_hot is not analysed yet.
+  With the nulls the sign-off run read 7.54% at tt, 3.92% at ss_cold and 20.1% at ff_hot.
+  Drain ammeters on copies of the divider run at ff_hot found thin-oxide mirrors carrying only
+  2.6 to 9 times their own off current there, so their copies followed their drain voltages.
+  The iden receiver's copy ran 7 to 13% high, M2 1 to 6% high, and the signal receivers' trim
+  tail 1.44 to 1.59 times Iden, each by a different amount at each denominator, which the nulls
+  at 0.8 Ib cannot follow. The iden receiver's units are now 2u/80u (the same area), its copy
+  units' drains are held at d by their own amplifier, and its add switch is thick-oxide:
+  16.4% at ff_hot and 6.44% at tt. The receivers' trim tail and copy return switch are now
+  thick-oxide as well: 9.2% and 5.25% on a copy of the run. What is left at 0.8 Ib is the
+  common gain deficit (above). The figures of the current circuit are in the README.
+- **Stability.** The least margin at ss_cold, 24.6 deg, is the servo's loop through M5 during
+  the M5 null, crossing at 3.5 kHz against the pole of M5's reset pair near 6 kHz at 1.08 V.
+  Three attempts slowed that null. Eight I0 units in series (1.25 nA) gave 62 deg at ss_cold,
+  but the loads then sat 50 mV off their density and the bench's operating point stayed 5.7 mV
+  off at ff_hot. Four half-width units gave 64 and 67 deg at ss_cold, but the bench's operating
+  point failed at ff_hot. A 2.5 nA tail on half loads, with the hold doubled to 30 pF, gave 65
+  deg at ss_cold and 84 to 87 deg at tt and ff_hot, but the operating point failed at ss_cold.
+  With a 1 ms supply ramp it converged 27 to 32 mV off, still unsettled after 100 ms. The
+  servo stays at 5 nA and 15 pF. At ff_hot the least margin, 58.8 deg, is the TIA's at the
+  high range and the positive end of the swing, not the servo's. A Miller
+  capacitor of 0.34 pF instead of 0.29 pF gave 59.1 deg, so it was not kept. Not met.
 - **Drift.** With the trims' holds in the circuit the sign-off run reads 0.43% FS at ss and
   0.32% FS at ff, 70 C, against 1%. The stretch row over 1 s reads 109% and 43% FS.

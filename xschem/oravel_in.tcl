@@ -69,9 +69,13 @@ mos hv_pmos STM2 standing chop_n x vdd 1u 0.5u 1 "or while chop is high"
 # the pair is nMOS and thick-oxide and its drains sit on a pMOS mirror. W/L 20 keeps the pair
 # in weak inversion: gm of side A is Iden/(4 n UT), about 70 nS at the low range.
 mos lv_pmos MTD trimbias pden vdd vdd 2u 8u 1 "pden unit, Iden/4 into the tail diode"
-mos lv_nmos MTND trimbias trimbias vss vss 1u 10u 1 "tail diode"
+# The tail units are long: 1u/10u units carried 3 to 5 nA against 1.2 nA of their own off
+# current at ff_hot, and the tail ran 1.44 to 1.59 times Iden there, by a different amount at
+# each denominator, which the nulls at 0.8 Ib could not follow. Thick-oxide units stopped the
+# function bench at ff_hot with "timestep too small" after power-down.
+mos lv_nmos MTND trimbias trimbias vss vss 1u 40u 1 "tail diode, long for ff_hot"
 for {set i 1} {$i <= 4} {incr i} {
-    mos lv_nmos MTT$i trimtail trimbias vss vss 1u 10u 1 "tail unit, four give Iden"
+    mos lv_nmos MTT$i trimtail trimbias vss vss 1u 40u 1 "tail unit, four give Iden"
 }
 mos hv_nmos MTA trimmirror trim trimtail vss 20u 1u 1 "trim side, weak inversion"
 mos hv_nmos MTB vdd vrst trimtail vss 20u 1u 1 "reference side at vrst"
@@ -139,7 +143,7 @@ mos hv_nmos MCS copy copy_en copysw vss 1u 0.5u 1 "copy switch"
 for {set i 1} {$i <= 4} {incr i} {
     mos lv_pmos MCR$i copyret pden vdd vdd 2u 8u 1 "pden unit, returns the copy's standing bias"
 }
-mos lv_pmos MCRS copy copy_en_n copyret vdd 1u 0.5u 1 "copy return switch"
+mos hv_pmos MCRS copy copy_en_n copyret vdd 1u 0.5u 1 "copy return switch, thick oxide, 161 pA off at ff_hot as thin"
 # WIRE LOADS
 mim CWX x vss 2u 2u "wire load, estimated"
 mim CWP pin vss 3u 3u "wire load, estimated, pad line"

@@ -22,50 +22,38 @@ tgate SIV vout ina blank_n blank vdd vss
 tgate SIM vmid ina blank blank_n vdd vss
 
 # INTEGRATOR
-# The trim nulls run on two I0 units in series, a 5 nA tail and a gm of about 60 nS. A fourfold
-# tail settled a trim within each integrating cycle, so the trim followed the origin offset's
-# sign and froze at the last one: about 0.9 mV on each trim gate and a term of about -1% FS
-# linear in each input.
-# The M5 null runs on four units in series, 2.5 nA, with half of each load cut and the hold
-# doubled. At 5 nA and 15 pF the loop through M5 and the TIA crossed at 3.5 kHz at ss_cold with
-# 24.6 deg of margin, against the pole of M5's reset pair near 6 kHz at 1.08 V. A 1.25 nA tail
-# on the full loads put the diode 50 mV off its density and left 5.7 mV at vout at ff_hot.
+# Two I0 units in series give a 5 nA tail, so gm is about 60 nS, in all three nulls. A fourfold
+# tail in the trim nulls settled a trim within each integrating cycle, so the trim followed the
+# origin offset's sign and froze at the last one: about 0.9 mV on each trim gate and a term of
+# about -1% FS linear in each input.
+# The loop through M5 and the TIA crosses at 3.5 kHz at ss_cold with 25 deg of margin, against
+# the pole of M5's reset pair near 6 kHz at 1.08 V. A slower M5 null (2.5 nA on half loads and
+# a 30 pF hold) had 65 to 87 deg, but the stability bench's operating point no longer converged
+# or settled at ss_cold, so it is not used.
 # The tail switches turn the amplifier off outside the three nulls.
 mos lv_nmos MT1 tail nbias tailmid vss 1u 10u 1 "I0 unit, upper half of a 5 nA tail"
 mos lv_nmos MT2 tailmid nbias tailsw vss 1u 10u 1 "I0 unit, lower half of a 5 nA tail"
+mos lv_nmos MTS tailsw nulling vss vss 0.5u 0.5u 1 "tail switch, M5 null"
 mos lv_nmos MTSY tailsw drive_y vss vss 0.5u 0.5u 1 "tail switch, y trim null"
 mos lv_nmos MTSX tailsw drive_x vss vss 0.5u 0.5u 1 "tail switch, x trim null"
-set upper tail
-for {set unit 1} {$unit <= 4} {incr unit} {
-    set lower [expr {$unit < 4 ? "nullmid$unit" : "nullsw"}]
-    mos lv_nmos MN$unit $upper nbias $lower vss 1u 10u 1 "I0 unit, one of four in series for 2.5 nA"
-    set upper $lower
-}
-mos lv_nmos MTS nullsw nulling vss vss 0.5u 0.5u 1 "tail switch, M5 null"
 
-# The pair's offset is 3.9 mV um * sqrt(2 / 128 um2) = 0.49 mV (1 sigma). Each load is built
-# from four 10u/0.75u units of the vrst replica's length, two in series by two in parallel, and
-# carries 2.5 nA in the trim nulls, so it runs at the replica's density and the diode sits
-# within 0.3 mV of vrst at every corner from -10 to 70 C. In the M5 null one unit in series
-# with one carries 1.25 nA at the same density. The output side sits at the held line's level,
-# near vrst, in all three nulls, and the swap cannot remove an offset from a level difference,
-# since it has the same sign in both positions. A 40u/0.75u load left the diode 50 mV off
-# (-1.1 mV at the M5 null), and a 20u/1.5u one 14 mV off (0.7 mV in the trim nulls, about -0.9%
-# FS linear in each input).
+# The pair's offset is 3.9 mV um * sqrt(2 / 128 um2) = 0.49 mV (1 sigma). Each load carries
+# 2.5 nA and is built from four 10u/0.75u units of the vrst replica's length, two in series by
+# two in parallel, so it runs at the replica's density and the diode sits within 0.3 mV of vrst
+# at every corner from -10 to 70 C. The output side sits at the held line's level, near vrst, in
+# all three nulls, and the swap cannot remove an offset from a level difference, since it has
+# the same sign in both positions. A 40u/0.75u load left the diode 50 mV off (-1.1 mV at the M5
+# null), and a 20u/1.5u one 14 mV off (0.7 mV in the trim nulls, about -0.9% FS linear in each
+# input).
 mos lv_nmos MNA da ina tail vss 8u 16u 1 "input pair, weak inversion"
 mos lv_nmos MNB db vmid tail vss 8u 16u 1 "input pair, weak inversion"
 foreach {side drain} {A da B db} {
     set middle load_$side
     mos hv_pmos ML${side}1 $middle load vdd vdd 10u 0.75u 1 "mirror load, upper unit"
-    mos hv_pmos ML${side}2 $middle load_cut vdd vdd 10u 0.75u 1 "mirror load, upper unit, off in the M5 null"
+    mos hv_pmos ML${side}2 $middle load vdd vdd 10u 0.75u 1 "mirror load, upper unit"
     mos hv_pmos ML${side}3 $drain load $middle vdd 10u 0.75u 1 "mirror load, lower unit"
-    mos hv_pmos ML${side}4 $drain load_cut $middle vdd 10u 0.75u 1 "mirror load, lower unit, off in the M5 null"
+    mos hv_pmos ML${side}4 $drain load $middle vdd 10u 0.75u 1 "mirror load, lower unit"
 }
-
-# The cut units are turned off at the gate, not at the drain: switches in their drains left
-# floating nodes on which the stability bench's operating point did not converge.
-tgate SLC load load_cut nulling_n nulling vdd vss 1u 0.5u
-mos lv_pmos MLC load_cut nulling_n vdd vdd 0.5u 0.5u 1 "pulls the cut units' gates to vdd while nulling"
 
 # OUTPUT SWAP
 # While chop is high the mirror's diode and output sides trade places, which inverts the
@@ -86,8 +74,7 @@ tgate SOA drive da chop chop_n vdd vss 1u 0.5u
 mos lv_pmos MS drive nulling_n switchmid vdd 0.5u 0.5u 1 "output switch, amplifier side"
 mos hv_pmos MSH switchmid nulling_n vnull switchmid 0.3u 2u 1 "output switch, hold side, long for low leak"
 mos hv_pmos MST switchmid hold_n vrst vrst 0.3u 1u 1 "ties the midpoint to vrst while frozen"
-mim CH1 vnull vrst 100u 100u "15 pF, half of the 30 pF hold"
-mim CH2 vnull vrst 100u 100u "15 pF, half of the 30 pF hold"
+mim CH vnull vrst 100u 100u "15 pF hold"
 
 # TRIM LINES
 # The same series pair on each trim line, its midpoint tied to vrst by its own line a cycle

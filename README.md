@@ -128,8 +128,9 @@ are missing.
   output units' drains at the input unit's level. Each receiver has a test-current switch
   (+-Ib/2 from pden units) and a trim transconductor on a held 10.6 pF gate, adding up to
   +-Ib/2 ahead of the K mirror.
-- **Denominator receiver** (`oravel_den`). The same pin regulation and K mirror with units of
-  four times the area and no standing bias. It is muted in multiplier mode, where it gives M2
+- **Denominator receiver** (`oravel_den`). The same pin regulation and K mirror with long units
+  (2u/80u, four times the area) and no standing bias, its copy units' drains held at the input
+  unit's level by their own amplifier. It is muted in multiplier mode, where it gives M2
   K*Ib from pden, and in divider mode it takes the iden pin and its copy feeds pden.
 - **Subtractor** (`oravel_sub`). A common-gate pMOS in its own well holds node B at vmid over a
   self-cascode nMOS mirror that sinks node B's current from node A.
@@ -137,8 +138,10 @@ are missing.
   0.5u/160u) and Cf of 1.98 pF at the low range and 0.45 pF at the high range.
 - **Servo** (`oravel_servo`). One integrator of vout - vmid with an 8u/16u input pair. Its
   output goes to M5's reset line during the FG reset, then to the y trim and the x trim, each
-  through its own series pair with a held midpoint. In the trim nulls its tail is raised
-  fourfold and its mirror is swapped with the test current's sign.
+  through its own series pair with a held midpoint. It runs on a 5 nA tail in all three nulls,
+  and its mirror loads, each four 10u/0.75u units, sit at the vrst replica's density, so the
+  diode sits at the held lines' level. In the trim nulls its mirror is swapped with the test
+  current's sign.
 - **Reference** (`oravel_ref`). A weak-inversion beta multiplier with start-up gives I0 = 10 nA,
   Ib, the bias lines, class-AB vmid and vclamp followers, the vrst replica and ibout.
 - **Sequencer** (`rtl/oravel_seq.sv`). The sequence below, under ngspice's d_cosim with Icarus
