@@ -69,13 +69,14 @@ mos hv_pmos STM2 standing chop_n x vdd 1u 0.5u 1 "or while chop is high"
 # the pair is nMOS and thick-oxide and its drains sit on a pMOS mirror. W/L 20 keeps the pair
 # in weak inversion: gm of side A is Iden/(4 n UT), about 70 nS at the low range.
 mos lv_pmos MTD trimbias pden vdd vdd 2u 8u 1 "pden unit, Iden/4 into the tail diode"
-# The tail units are long: 1u/10u units carried 3 to 5 nA against 1.2 nA of their own off
-# current at ff_hot, and the tail ran 1.44 to 1.59 times Iden there, by a different amount at
-# each denominator, which the nulls at 0.8 Ib could not follow. Thick-oxide units stopped the
-# function bench at ff_hot with "timestep too small" after power-down.
-mos lv_nmos MTND trimbias trimbias vss vss 1u 40u 1 "tail diode, long for ff_hot"
+# At ff_hot these units carry 3 to 5 nA against 1.2 nA of their own off current, so the tail
+# runs 1.44 to 1.59 times Iden there, by a different amount at each denominator. Thick-oxide
+# units stopped the function bench at ff_hot with "timestep too small" after power-down, and
+# 1u/40u units left a settling tail of 4.4 mV on vout from 5 to 20 ms after ready at ss, 70 C
+# (drift 2.16% FS), so the units stay at 1u/10u.
+mos lv_nmos MTND trimbias trimbias vss vss 1u 10u 1 "tail diode"
 for {set i 1} {$i <= 4} {incr i} {
-    mos lv_nmos MTT$i trimtail trimbias vss vss 1u 40u 1 "tail unit, four give Iden"
+    mos lv_nmos MTT$i trimtail trimbias vss vss 1u 10u 1 "tail unit, four give Iden"
 }
 mos hv_nmos MTA trimmirror trim trimtail vss 20u 1u 1 "trim side, weak inversion"
 mos hv_nmos MTB vdd vrst trimtail vss 20u 1u 1 "reference side at vrst"
