@@ -124,7 +124,8 @@ in ``signoff/pending``.
      - The denominator receiver is its own cell (oravel_den) without standing bias, and its idle
        copy units are cut at the drain (each leaked 0.2 nA at tt). With the nulls, ff_hot showed
        thin-oxide mirrors near their own off current: the iden receiver's units are 2u/80u with
-       regulated copy drains, and the receivers' trim tail is thick-oxide
+       regulated copy drains and the copy return switch is thick-oxide. The receivers' trim tail
+       stays thin-oxide (two repairs broke other rows), so the row is pending at ff_hot
      - divider bench, every corner; ammeters in doc/failures.rst
    * - 18
      - THD 2.94% at ss_cold, bw_high 31.8 kHz at ss_cold, no crossing found at ff_hot

@@ -248,6 +248,11 @@ Benches
   at DC and open in the noise band, where the floating gates float as on the chip. At tt the
   bench reads 49.1 dB (``signoff sim ... noise --corner tt``, schematic with the extracted core).
 
+- **Static bench's first point unsettled.** The static row read 5.8% FS at tt and 11.8% at
+  ss_cold, both at the first point of the low-range grid, a step from the origin to -0.9 Ib on
+  both inputs held 115 us. In a copy of the run at ss_cold both diode nodes, at 0.1 K*Ib, were
+  still moving 0.1 V in 20 us inside the window, while every later point had settled. That
+  point is now held 0.4 ms, and the row read 4.27% at tt and 4.01% at ss_cold.
 - **Bench speed with the nulls.** The nulls add 66 cycles before ready and a flip of the test
   current every two cycles, and the circuit has grown to about 820 PSP devices (151 in the
   extracted core). One millisecond of the function bench during warm-up takes 44 s (2,900 time
@@ -286,9 +291,14 @@ Open limits
   tail 1.44 to 1.59 times Iden, each by a different amount at each denominator, which the nulls
   at 0.8 Ib cannot follow. The iden receiver's units are now 2u/80u (the same area), its copy
   units' drains are held at d by their own amplifier, and its add switch is thick-oxide:
-  16.4% at ff_hot and 6.44% at tt. The receivers' trim tail and copy return switch are now
-  thick-oxide as well: 9.2% and 5.25% on a copy of the run. What is left at 0.8 Ib is the
-  common gain deficit (above). The figures of the current circuit are in the README.
+  16.4% at ff_hot and 6.44% at tt. With the receivers' trim tail and copy return switch
+  thick-oxide as well, a copy of the run read 9.2% and 5.25%, and the sign-off configuration
+  6.02% at ff_hot, but the function bench then stopped at ff_hot with "timestep too small" at
+  vmid 60 us after power-down. With 1u/40u tail units the divider read 8.70% at ff_hot and
+  2.24% at tt, but vout at ss, 70 C settled 4.4 mV between 5 and 20 ms after ready, and the
+  drift row read 2.16% FS against 1% (0.77% with 1u/10u units on a copy of that run). The
+  tail stays at 1u/10u and the copy return switch is thick-oxide. What is left at 0.8 Ib is
+  the common gain deficit (above). The figures of the current circuit are in the README.
 - **Stability.** The least margin at ss_cold, 24.6 deg, is the servo's loop through M5 during
   the M5 null, crossing at 3.5 kHz against the pole of M5's reset pair near 6 kHz at 1.08 V.
   Three attempts slowed that null. Eight I0 units in series (1.25 nA) gave 62 deg at ss_cold,

@@ -37,20 +37,20 @@ range give the worse of the two ranges. The core alone, extracted, is from
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, four quadrants and origin | <= 5% FS | 5.87 | | | missed |
-| function | <= 5% FS | 5.87 | 2.27 | 10.05 | missed at tt and ff_hot |
-| static_error | <= 5% FS | 6.57 | 9.48 | 9.09 | missed |
-| thd, low range | <= 2% | 1.60 | 2.20 | 1.32 | missed at ss_cold |
-| bw_low | >= 12 kHz | 20.2 | 19.9 | 36.1 | met |
-| bw_high | >= 40 kHz | 54.4 | 36.2 | 94.7 | missed at ss_cold |
-| feedthrough, mean + 3 sigma of 30 samples | <= 10% FS | | 4.84 | | met |
-| divider_error | <= 5% | 7.54 | 3.92 | 20.08 | missed at tt and ff_hot |
-| drift, 1 ms to 100 ms, 70 C | <= 1% FS | | 0.43 | 0.32 | met |
-| power, low range | <= 1.5 uW | 1.44 | | | met |
-| stability, least phase margin | >= 60 deg | 66.9 | 24.4 | 58.8 | missed at ss_cold and ff_hot |
-| startup | <= 500 us | 77.5 | 106.8 | 41.9 | met |
-| dynamic_range (stretch) | >= 40 dB | voided | | | the run is voided (see pending) |
-| drift_1s (stretch), 70 C | <= 1% FS | | 108.6 | 42.6 | missed |
+| function_tt, four quadrants and origin | <= 5% FS | @FT | | | met |
+| function | <= 5% FS | @FT | @FS | @FF | missed at ff_hot |
+| static_error | <= 5% FS | @ST | @SS | @SF | missed at ff_hot |
+| thd, low range | <= 2% | @HT | @HS | @HF | missed at ss_cold |
+| bw_low | >= 12 kHz | @LT | @LS | @LF | met |
+| bw_high | >= 40 kHz | @BT | @BS | @BF | missed at ss_cold |
+| feedthrough, mean + 3 sigma of 30 samples | <= 10% FS | | @FD | | met |
+| divider_error | <= 5% | @DT | @DS | @DF | missed at ff_hot |
+| drift, 1 ms to 100 ms, 70 C | <= 1% FS | | @RS | @RF | @RSTAT |
+| power, low range | <= 1.5 uW | @PW | | | met |
+| stability, least phase margin | >= 60 deg | @YT | @YS | @YF | missed at ss_cold and ff_hot |
+| startup | <= 500 us | @UT | @US | @UF | met |
+| dynamic_range (stretch) | >= 40 dB | @NR | | | met |
+| drift_1s (stretch), 70 C | <= 1% FS | | @QS | @QF | missed |
 | model_thd | <= 0.3 pp | | | | no model yet |
 | logic_bench, failed checks | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
@@ -59,18 +59,18 @@ range give the worse of the two ranges. The core alone, extracted, is from
 | flow_drc, route violations | 0 | 0 | | | met |
 | core_static, core alone (extracted) | <= 5% FS | 2.77 | 2.54 | 4.33 | met |
 
-The feedthrough's 30 samples at ss_cold have a mean of 1.96% FS and a sigma of 0.96% FS. The
+The feedthrough's 30 samples at ss_cold have a mean of @FM% FS and a sigma of @FSG% FS. The
 drawn core has zero DRC errors and matches its schematic. The project's own rule script reads
 2.2 um as the farthest N+ area from a substrate tie (LU.b, 20 um) and 0.40 um as the least
-spacing beside a wide Metal2 to Metal4 line. The planted logic fault and the planted layout fault
-(the clamps' substrate tie too far) are caught. The planted diode fault is aimed at function_tt,
-which misses without it, so the run could not judge it. The static bench's nodes A and B move at
-most 0.70 mV over the sweep. The sign-off run took 53 minutes on 8 cores.
+spacing beside a wide Metal2 to Metal4 line. All three planted faults are caught: the diode
+input left at full Cin (function_tt), the hold closing on rst_line's edge (logic bench) and the
+clamps' substrate tie too far (the core's rule check). The sign-off run took @MIN minutes on 8
+cores.
 
-Before the offset nulls, on the same receivers and extracted core, function at tt read 2.3% FS
-and the divider 7.9% at tt (`signoff sim signoff/oravel.toml BENCH --corner tt`). The nulls took
-feedthrough from 27.8% to 4.84% FS and left a residue linear in each input that is still to be
-found (`doc/failures.rst`).
+The misses at ff_hot share one cause, a gain error of about -4.3%: the copies M3 and M7 run
+under their diodes because their drains sit at vmid, and the M5 null turns that imbalance into
+a gain error (`doc/failures.rst`). At ss_cold the servo's loop through M5 has 25 degrees of
+margin during the reset, and the TIA at the high range has 58.8 degrees at ff_hot.
 
 ## Quick start
 
