@@ -37,20 +37,20 @@ range give the worse of the two ranges. The core alone, extracted, is from
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, four quadrants and origin | <= 5% FS | @FT | | | met |
-| function | <= 5% FS | @FT | @FS | @FF | missed at ff_hot |
-| static_error | <= 5% FS | @ST | @SS | @SF | missed at ff_hot |
-| thd, low range | <= 2% | @HT | @HS | @HF | missed at ss_cold |
-| bw_low | >= 12 kHz | @LT | @LS | @LF | met |
-| bw_high | >= 40 kHz | @BT | @BS | @BF | missed at ss_cold |
-| feedthrough, mean + 3 sigma of 30 samples | <= 10% FS | | @FD | | met |
-| divider_error | <= 5% | @DT | @DS | @DF | missed at ff_hot |
-| drift, 1 ms to 100 ms, 70 C | <= 1% FS | | @RS | @RF | @RSTAT |
-| power, low range | <= 1.5 uW | @PW | | | met |
-| stability, least phase margin | >= 60 deg | @YT | @YS | @YF | missed at ss_cold and ff_hot |
-| startup | <= 500 us | @UT | @US | @UF | met |
-| dynamic_range (stretch) | >= 40 dB | @NR | | | met |
-| drift_1s (stretch), 70 C | <= 1% FS | | @QS | @QF | missed |
+| function_tt, four quadrants and origin | <= 5% FS | 2.32 | | | met |
+| function | <= 5% FS | 2.32 | 1.71 | 5.59 | missed at ff_hot |
+| static_error | <= 5% FS | 3.16 | 4.33 | 5.58 | missed at ff_hot |
+| thd, low range | <= 2% | 1.66 | 2.43 | 1.32 | missed at ss_cold |
+| bw_low | >= 12 kHz | 19.3 | 19.4 | 35.8 | met |
+| bw_high | >= 40 kHz | 53.9 | 36.3 | 92.9 | missed at ss_cold |
+| feedthrough, mean + 3 sigma of 30 samples | <= 10% FS | | 8.40 | | met |
+| divider_error | <= 5% | 2.02 | 4.85 | 12.09 | missed at ff_hot |
+| drift, 1 ms to 100 ms, 70 C | <= 1% FS | | 0.77 | 0.44 | met |
+| power, low range | <= 1.5 uW | 1.44 | | | met |
+| stability, least phase margin | >= 60 deg | 66.9 | 24.6 | 58.8 | missed at ss_cold and ff_hot |
+| startup | <= 500 us | 77.5 | 106.8 | 41.9 | met |
+| dynamic_range (stretch) | >= 40 dB | 48.7 | | | met |
+| drift_1s (stretch), 70 C | <= 1% FS | | 148.0 | 29.2 | missed |
 | model_thd | <= 0.3 pp | | | | no model yet |
 | logic_bench, failed checks | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
@@ -59,12 +59,12 @@ range give the worse of the two ranges. The core alone, extracted, is from
 | flow_drc, route violations | 0 | 0 | | | met |
 | core_static, core alone (extracted) | <= 5% FS | 2.77 | 2.54 | 4.33 | met |
 
-The feedthrough's 30 samples at ss_cold have a mean of @FM% FS and a sigma of @FSG% FS. The
+The feedthrough's 30 samples at ss_cold have a mean of 3.13% FS and a sigma of 1.76% FS. The
 drawn core has zero DRC errors and matches its schematic. The project's own rule script reads
 2.2 um as the farthest N+ area from a substrate tie (LU.b, 20 um) and 0.40 um as the least
 spacing beside a wide Metal2 to Metal4 line. All three planted faults are caught: the diode
 input left at full Cin (function_tt), the hold closing on rst_line's edge (logic bench) and the
-clamps' substrate tie too far (the core's rule check). The sign-off run took @MIN minutes on 8
+clamps' substrate tie too far (the core's rule check). The sign-off run took 56 minutes on 8
 cores.
 
 The misses at ff_hot share one cause, a gain error of about -4.3%: the copies M3 and M7 run
