@@ -75,4 +75,12 @@ typical: all
 # table. Four runs of 30 samples, so it is not part of CI.
 .PHONY: feedthrough-breakdown
 feedthrough-breakdown: all
-	tclsh benches/breakdown.tcl
+	tclsh benches/breakdown.tcl $(JOBS)
+
+# GAIN SIGMA
+# The function bench at ss_cold with 30 mismatch samples, and the mean and sigma of its gain
+# error. Thirty runs of the longest bench, so not part of CI.
+JOBS ?= 2
+.PHONY: gain-sigma
+gain-sigma: all
+	tclsh benches/gain_sigma.tcl run $(JOBS)

@@ -14,6 +14,8 @@ set groups {
 }
 set cells {oravel_ref oravel_in oravel_den oravel_core oravel_sub oravel_tia oravel_servo}
 set samples 30
+# Parallel runs of each group, from the command line (tclsh benches/breakdown.tcl ?jobs?).
+set jobs [expr {$argc > 0 ? [lindex $argv 0] : 2}]
 
 proc fail {message} {
     puts stderr "breakdown: $message"
@@ -61,8 +63,9 @@ proc read_row {folder samples} {
         set handle [open $log]
         set text [read $handle]
         close $handle
-        if {![regexp -line {^feedthrough_pct_fs = (\S+)$} $text -> figure]
-            || ![string is double -strict $figure]} {
+        # A finite decimal number only: Tcl's own test for a double takes nan and inf.
+        if {![regexp -line {^feedthrough_pct_fs = ([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)$} \
+                $text -> figure]} {
             fail "no figure in $log"
         }
         lappend figures $figure
@@ -92,7 +95,7 @@ foreach {group members} $groups {
         }
     }
     set command [list signoff sim signoff/oravel.toml feedthrough --corner ss_cold \
-        --samples $samples -j 2 --schematic -D netlists=$folder/netlist --out $folder/signoff]
+        --samples $samples -j $jobs --schematic -D netlists=$folder/netlist --out $folder/signoff]
     puts "running: [join $command]"
     if {[catch {exec {*}$command >@stdout 2>@stderr}]} { fail "the $group run failed" }
     lappend rows $group [join $members ", "] {*}[read_row $folder/signoff $samples] [join $command]

@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 set bandwidth [file join $here .. benches bandwidth.tcl]
+set gain_sigma [file join $here .. benches gain_sigma.tcl]
 
 # CASES
 # file, figure, expected value, tolerance (absolute, in the figure's unit)
@@ -8,6 +9,9 @@ set expected {
     function_worst_first.sp   error_pct_fs        3.0    0.01
     function_worst_last.sp    error_pct_fs        3.0    0.01
     function_swapped_sign.sp  error_pct_fs        200.0  0.1
+    function_worst_first.sp   gain_error_pct      0.75   0.01
+    function_worst_last.sp    gain_error_pct      -0.5   0.01
+    function_swapped_sign.sp  gain_error_pct      -50.0  0.01
     function_no_output.sp     error_pct_fs        fail   0
     static_worst_high.sp      error_pct_fs        4.0    0.01
     static_worst_high.sp      error_low_pct_fs    3.0    0.01
@@ -44,14 +48,21 @@ set expected {
     noise_resistor.sp         noise_uv            12.810 0.005
     noise_no_ib.sp            dr_db               fail   0
     noise_no_analysis.sp      dr_db               fail   0
+    gain_three.samples        gain_mean_pct       2.0    0.001
+    gain_three.samples        gain_sigma_pct      1.0    0.001
+    gain_garbled.samples      gain_sigma_pct      fail   0
+    gain_short.samples        gain_sigma_pct      fail   0
 }
 
 # RUNS
 # A run fails where the tool exits non-zero, or ngspice reports an error or a failed measure,
 # as the sign-off tool would void such a run.
-proc run_case {cases bandwidth file} {
+proc run_case {cases bandwidth gain_sigma file} {
     set path [file join $cases $file]
-    if {[file extension $file] eq ".log"} {
+    if {[file extension $file] eq ".samples"} {
+        # Three samples' function logs, as signoff leaves them.
+        set code [catch {exec tclsh $gain_sigma read $path 3 2>@1} output]
+    } elseif {[file extension $file] eq ".log"} {
         set code [catch {exec tclsh $bandwidth $path 2>@1} output]
     } else {
         set code [catch {exec -ignorestderr ngspice -b $path 2>@1} output]
@@ -78,7 +89,7 @@ set failed 0
 set runs [dict create]
 cd $cases
 foreach {file name value tolerance} $expected {
-    if {![dict exists $runs $file]} { dict set runs $file [run_case $cases $bandwidth $file] }
+    if {![dict exists $runs $file]} { dict set runs $file [run_case $cases $bandwidth $gain_sigma $file] }
     lassign [dict get $runs $file] code output
     set got [figure $output $name]
     if {$value eq "fail"} {

@@ -88,6 +88,11 @@ echo "point 9 x1 -0.9 x2 -0.9 error $&e9"
 if abs(e9) > worst
   let worst = abs(e9)
 end
+* Gain of the first block from its four quadrant points: (+,+) - (-,+) - (+,-) + (-,-) cancels
+* the offset and the terms linear in one input, and leaves four times the product term.
+let gain = (p1 / i1 - p2 / i2 - p3 / i3 + p4 / i4) / (4 * 0.81 * k * r_ohm)
+let gain_error = 100 * (gain - 1)
+echo "gain_error_pct = $&gain_error"
 let ready_ms = t_ready * 1e3
 let ready_again_ms = t_ready_again * 1e3
 let ib_na = i0 * 1e9
