@@ -141,3 +141,59 @@ proc wire_load {net femtofarads {note "wire load, estimated"}} {
     set side [format %.2fu [expr {sqrt($femtofarads / 1.5)}]]
     mim CW_$net $net vss $side $side $note
 }
+
+# RECEIVER PARTS
+# The signal and denominator receivers share these. Each works on the receiver's own nets:
+# x (the pin device's source), d (the K mirror's input), top, cascode, out and pbias.
+
+# Pin regulation: a common-gate pMOS holds x at vmid, driven by a pMOS pair on I0/5. The mirror
+# load is thick-oxide: a thin-oxide diode sat at 19 mV at ff_hot, out of saturation against its
+# copy at 0.33 V, and the pin settled 34 mV under vmid.
+proc pin_regulation {} {
+    mos lv_pmos MT tail pbias vdd vdd 0.4u 20u 1 "tail, I0/5 by W/L"
+    mos lv_pmos MPA amid vmid tail vdd 2u 2u 1 "input pair, weak inversion"
+    mos lv_pmos MPB gate x tail vdd 2u 2u 1 "input pair, weak inversion"
+    mos hv_nmos MLA amid amid vss vss 1u 4u 1 "mirror load"
+    mos hv_nmos MLB gate amid vss vss 1u 4u 1 "mirror load"
+    mim CC gate vss 20u 20u "0.6 pF, dominant pole"
+    mos lv_pmos MC top gate x vdd 4u 1u 1 "common gate, holds x at vmid"
+}
+
+# Drain regulation: a pMOS pair on I0/5 compares the drains of a group of K mirror units
+# (sense) with d and drives their cascode's gate (out), so the units work at d's drain voltage
+# and the cascode's DIBL does not reach them. Prefix G gives MGT, MGA, ... on gtail and gmid.
+proc drain_regulation {prefix sense out {units "output units'"}} {
+    set local [string tolower $prefix]
+    mos lv_pmos M${prefix}T ${local}tail pbias vdd vdd 0.4u 20u 1 "tail, I0/5 by W/L"
+    mos lv_pmos M${prefix}A ${local}mid d ${local}tail vdd 2u 2u 1 "input pair, senses d"
+    mos lv_pmos M${prefix}B $out $sense ${local}tail vdd 2u 2u 1 "input pair, senses the $units drains"
+    mos lv_nmos M${prefix}LA ${local}mid ${local}mid vss vss 0.5u 20u 1 \
+        "mirror load, long so its diode stays out of triode at ff_hot"
+    mos lv_nmos M${prefix}LB $out ${local}mid vss vss 0.5u 20u 1 "mirror load"
+    mim C${prefix}R $out vss 8u 8u "96 fF, dominant pole of the regulation loop"
+}
+
+# K mirror: one input unit at the low range and four at the high range, eight output units, so
+# K is 8 or 2. The idle high-range units are switched at the gate, so that they do not load d,
+# and cut at the drain, since a thin-oxide unit with its gate at 0 V still carries nA at ff_hot.
+# The switches pass only a DC level and are thick-oxide. The output units' drains are held at d
+# by a drain regulation (prefix G) under a short output cascode: a diode-biased cascode left
+# them 50 to 70 mV above d at every corner, because the output cascode works at a much larger
+# drain voltage than the diode, and the units carried 2.5 to 3.8% more than the input unit.
+proc k_mirror {w l input_note} {
+    mos lv_nmos MKI top top d vss 10u 0.5u 1 \
+        "cascode diode, W/L 20 for a low stack, short for a small gate line"
+    mos lv_nmos MI1 d d vss vss $w $l 1 $input_note
+    mos hv_nmos SGH d range dhigh vss 0.3u 1u 1 "gate switch"
+    mos hv_nmos SGHO dhigh range_n vss vss 0.3u 1u 1 "holds the idle units off"
+    for {set i 2} {$i <= 4} {incr i} {
+        mos lv_nmos MI$i dhighdrain$i dhigh vss vss $w $l 1 "input unit, high range"
+        mos hv_nmos MIS$i d range dhighdrain$i vss 1u 0.5u 1 "drain switch"
+    }
+    for {set i 1} {$i <= 8} {incr i} {
+        mos lv_nmos MO$i cascode d vss vss $w $l 1 "output unit"
+    }
+    mos lv_nmos MKO out regulated cascode vss 40u 0.25u 1 \
+        "output cascode, short for a small gate under regulation"
+    drain_regulation G cascode regulated
+}
