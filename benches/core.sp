@@ -14,9 +14,10 @@ oravel core static error: the translinear core alone, reset, then the origin and
 vsupply vdd 0 pwl(0 0 10u {vdd})
 
 * BIAS LEVELS
-* vb is tied to vclamp, as in oravel_top. vrst comes from the reference's replica, a diode of
-* 1/6 of the core device at I0 = 10 nA, and vnull takes the same level here.
-bclamp clamp_level 0 v=0.43*v(vdd)
+* vb is tied to vclamp, at vdd/2 as the reference sets it, as in oravel_top. vrst comes from
+* the reference's replica, a diode of 1/6 of the core device at I0 = 10 nA, and vnull takes the
+* same level here.
+bclamp clamp_level 0 v=0.5*v(vdd)
 rclamp clamp_level vclamp 1k
 xreplica vrst vrst vdd vdd sg13_hv_pmos w=40u l=0.75u ng=4
 ireplica vrst 0 {ib}

@@ -172,17 +172,17 @@ inodeb_450na vdd nodeb_450na 450n
 .elseif (part == 3)
 * REFERENCE BUFFERS
 * Each copy tests its vmid and vclamp buffers together. Their non-inverting inputs are the
-* divider taps inside the cell, so the test signal is a current into each tap. The vclamp tap
-* is named after the divider position that the reference's script sets.
+* divider taps inside the cell, so the test signal is a current into each tap (mid_tap and
+* clamp_tap).
 xref_idle vdd mid_quiet vmid_idle vclamp_idle reference_bench
 xref_source vdd mid_quiet vmid_source vclamp_source reference_bench mid_load=150n clamp_load=100n
 xref_sink vdd mid_quiet vmid_sink vclamp_sink reference_bench mid_load=-150n clamp_load=-100n
 itap_vmid_idle 0 xref_idle.xref.mid_tap dc 0 ac 1
 itap_vmid_source 0 xref_source.xref.mid_tap dc 0 ac 1
 itap_vmid_sink 0 xref_sink.xref.mid_tap dc 0 ac 1
-itap_vclamp_idle 0 xref_idle.xref.clamp_6 dc 0 ac 1
-itap_vclamp_source 0 xref_source.xref.clamp_6 dc 0 ac 1
-itap_vclamp_sink 0 xref_sink.xref.clamp_6 dc 0 ac 1
+itap_vclamp_idle 0 xref_idle.xref.clamp_tap dc 0 ac 1
+itap_vclamp_source 0 xref_source.xref.clamp_tap dc 0 ac 1
+itap_vclamp_sink 0 xref_sink.xref.clamp_tap dc 0 ac 1
 
 .elseif (part == 4)
 * SERVO
@@ -231,7 +231,7 @@ foreach part 1 2 3 4 5
   end
   if $part = 3
     foreach case $reference_cases
-      save v(vmid_$case) v(xref_{$case}.xref.mid_tap) v(vclamp_$case) v(xref_{$case}.xref.clamp_6)
+      save v(vmid_$case) v(xref_{$case}.xref.mid_tap) v(vclamp_$case) v(xref_{$case}.xref.clamp_tap)
     end
     set loops = ( vmid_idle vmid_source vmid_sink vclamp_idle vclamp_source vclamp_sink )
   end
@@ -294,7 +294,7 @@ foreach part 1 2 3 4 5
       let vclamp_{$case}_v = v(vclamp_$case)
       print vmid_{$case}_v vclamp_{$case}_v
       let mid_error_$case = abs(v(vmid_$case) - v(mid_quiet))
-      let clamp_error_$case = abs(v(vclamp_$case) - v(xref_{$case}.xref.clamp_6))
+      let clamp_error_$case = abs(v(vclamp_$case) - v(xref_{$case}.xref.clamp_tap))
       if mid_error_$case > 10e-3 or clamp_error_$case > 10e-3
         echo "operating point of reference copy $case is off"
         let count = $failures + 1
@@ -343,7 +343,7 @@ foreach part 1 2 3 4 5
   if $part = 3
     foreach case $reference_cases
       let loop_vmid_$case = v(vmid_$case)/(v(xref_{$case}.xref.mid_tap) - v(vmid_$case))
-      let loop_vclamp_$case = v(vclamp_$case)/(v(xref_{$case}.xref.clamp_6) - v(vclamp_$case))
+      let loop_vclamp_$case = v(vclamp_$case)/(v(xref_{$case}.xref.clamp_tap) - v(vclamp_$case))
     end
   end
   if $part > 3

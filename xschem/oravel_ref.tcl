@@ -5,10 +5,13 @@ cell oravel_ref {
     nbias out pbias out pden inout ibout out
 }
 
-# vclamp is tap clamp_tap of a stack of stack_count equal diodes, counted from vss
-# (5/14 = 0.357 of vdd).
+# vclamp is tap clamp_tap of a stack of stack_count equal diodes, counted from vss (7/14, the
+# level of vmid). The diode nodes sit at vclamp at the origin, so the copies M1, M3 and M7, whose
+# drains are at vmid, work at their diodes' drain voltage there. At 6/14 the core alone
+# (extracted) read gain errors of -2.05% at tt and -3.20% at ff_hot, at 7/14 -1.71% and -2.94%.
+# The tap's node is named clamp_tap, wherever it sits.
 set stack_count 14
-set clamp_tap 6
+set clamp_tap 7
 
 # CONTROL COMPLEMENTS
 # Thick oxide, because minimum thin-oxide inverters leak 0.3 nA a device at ff_hot.
@@ -145,15 +148,15 @@ mos hv_nmos MVE2 mid_bottom en vss vss 0.5u 1u 1 "divider enable, thick oxide fo
 mos lv_pmos MKE1 clamp_top en_bar vdd vdd 0.5u 1u 1 "divider enable, small at picoamperes"
 set upper clamp_top
 for {set i [expr {$stack_count - 1}]} {$i >= 0} {incr i -1} {
-    set lower [expr {$i == 0 ? "clamp_bottom" : "clamp_$i"}]
+    set lower [expr {$i == 0 ? "clamp_bottom" : ($i == $clamp_tap ? "clamp_tap" : "clamp_$i")}]
     mos lv_pmos MK$i $lower $lower $upper $upper 8u 1u 1 "stack diode, 8 um2 for a 1.5 mV tap"
     set upper $lower
 }
 mos hv_nmos MKE2 clamp_bottom en vss vss 0.5u 1u 1 "divider enable, thick oxide for low leak"
 set side_top [format %.1fu [expr {sqrt(1.4e3 * $clamp_tap / $stack_count / 1.5)}]]
 set side_bottom [format %.1fu [expr {sqrt(1.4e3 * ($stack_count - $clamp_tap) / $stack_count / 1.5)}]]
-mim CKT vdd clamp_$clamp_tap $side_top $side_top "tap to vdd, clamp_tap/stack_count of 1.4 pF"
-mim CKB clamp_$clamp_tap vss $side_bottom $side_bottom "tap to vss, the rest of 1.4 pF"
+mim CKT vdd clamp_tap $side_top $side_top "tap to vdd, clamp_tap/stack_count of 1.4 pF"
+mim CKB clamp_tap vss $side_bottom $side_bottom "tap to vss, the rest of 1.4 pF"
 
 # BUFFERS
 # Class-AB follower: symmetrical first stage, a floating class-AB control pair between the
@@ -210,7 +213,7 @@ buffer MID mid_tap vmid 2u 20u 50u 1.5 6 32u {
 }
 
 # VCLAMP
-buffer CLAMP clamp_$clamp_tap vclamp 2u 2u 100u 2 3 26u {
+buffer CLAMP clamp_tap vclamp 2u 2u 100u 2 3 26u {
     "small, to limit its kick on the tap" "about I0/4 by L" "3 units for 100 nA" "1 pF each, stable into 20 pF"
 }
 

@@ -55,7 +55,7 @@ meas tran idd_ref_high_na avg idd from=1.55m to=1.6m
 * Load steps are read against the divider taps, as magnitudes. The taps at ss_cold are still
 * settling from start-up by a fraction of a millivolt over the run.
 let mid_offset = v(vmid) - v(xref.mid_tap)
-let clamp_offset = v(vclamp) - v(xref.clamp_6)
+let clamp_offset = v(vclamp) - v(xref.clamp_tap)
 meas tran mid_rest avg mid_offset from=0.50m to=0.55m
 meas tran mid_sourcing avg mid_offset from=0.92m to=0.95m
 meas tran mid_sinking avg mid_offset from=1.32m to=1.35m
