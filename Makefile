@@ -70,6 +70,10 @@ typical: all
 	@for bench in $(TYPICAL); do tail -n +3 build/typical/$$bench/spec/table.md; done
 	@! grep -l "not measured" $(TYPICAL:%=build/typical/%/spec/table.md)
 
+# RECORDS OUTSIDE CI
+# Each runs its simulations JOBS at a time (make JOBS=4 ...).
+JOBS ?= 2
+
 # FEEDTHROUGH BREAKDOWN
 # The feedthrough row at ss_cold with mismatch in one group of blocks at a time, printed as a
 # table. Four runs of 30 samples, so it is not part of CI.
@@ -77,10 +81,28 @@ typical: all
 feedthrough-breakdown: all
 	tclsh benches/breakdown.tcl $(JOBS)
 
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's ranges, the corners
+# of signoff/crossings.toml: startup (reference, sequencer, servo), stability (every loop),
+# function (receivers, core, subtractor, TIA), divider (denominator receiver) and the core's own
+# bench on the drawn core. A missed row is printed; only a bench that could not run fails.
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_passives_bcs,ff_hot_passives_wcs
+.PHONY: crossings
+crossings: all
+	@rm -rf build/crossings
+	@for bench in startup stability function divider; do \
+		signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
+			--out build/crossings/$$bench >build/crossings.$$bench.log 2>&1; \
+		test -f build/crossings/$$bench/spec/table.md || { echo "crossings: $$bench left no table, see build/crossings.$$bench.log" >&2; exit 1; }; \
+	done
+	@signoff sim signoff/crossings_core.toml core --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/crossings/core >build/crossings.core.log 2>&1; \
+		test -f build/crossings/core/spec/table.md || { echo "crossings: core left no table, see build/crossings.core.log" >&2; exit 1; }
+	@for bench in startup stability function divider core; do cat build/crossings/$$bench/spec/table.md; echo; done
+
 # GAIN SIGMA
 # The function bench at ss_cold with 30 mismatch samples, and the mean and sigma of its gain
 # error. Thirty runs of the longest bench, so not part of CI.
-JOBS ?= 2
 .PHONY: gain-sigma
 gain-sigma: all
 	tclsh benches/gain_sigma.tcl run $(JOBS)

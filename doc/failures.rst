@@ -264,7 +264,14 @@ Benches
   moved the trims by 0.01 mV, but the whole function run stopped at 98 us with "timestep too
   small" at vmid, so the option is not used. A maximum step of 10 us instead of 1 us saved 10%
   and moved the (+0.9, +0.9) point by 0.4% FS. KLU was slower than Sparse on the same window.
-  Open.
+  A copy of the feedthrough run at tt to 2.6 ms (8,602 points, 141 s) puts 4,111 of its points
+  in the first 5% of the clock period and 1,286 at the falling edge. A clock made of a sine at
+  the pin, squared by the input bridge, sets no breakpoints, but the run took 8,804 points and
+  136 s: the points follow the sequencer's own output edges and the switching they cause, not
+  the clock source. xtrtol of 2 and 3 took 11% and 15% fewer points and moved vout by under
+  35 uV at 2.6 ms; ``rusage all`` on the first 0.6 ms puts 86% of the time in device load
+  (4.2 ms an iteration, 2.8 iterations a point), so neither option nor solver can give the
+  twofold saving that the 30-minute aim needs. Open.
 
 Open limits
 -----------
