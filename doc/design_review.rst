@@ -146,10 +146,12 @@ in ``signoff/pending``.
      - A common gain deficit of about 3.5% at tt in all four quadrants
      - Risks static and function
      - Found at its cause: the K mirror's output units 2.5% above the input unit (regulated output
-       cascode). With the nulls, the copies M3 and M7 run 0.4 to 0.9% under their diodes because
-       their drains sit at vmid, and the M5 null turns that imbalance into a gain error of about
-       -2.4% at tt and -4.3% at ff_hot; not repaired
-     - function and static benches, every corner; ammeters in doc/failures.rst
+       cascode). With the nulls, ammeters at ff_hot put the rest in the loop: the diodes' drains
+       swing four times their gates, and their drain-induced barrier lowering lowers the loop's
+       exponent, so the gain read -0.7% at ss_cold, -1.9% at tt and -4.2% at ff_hot. vclamp
+       moved to vmid's level, and the denominator receiver's K set 1.72% low to centre that
+       spread; cascodes on the seven core devices, the repair at the cause, are not built
+     - function bench's gain figure and static bench, every corner; ammeters in doc/failures.rst
    * - 21
      - Schematics simulated without estimated wire loads
      - Weakens verification

@@ -219,6 +219,45 @@ Servo
   the copies' drains at their diodes' levels would remove it. They are not built, because the
   row it affects is met (function 2.88% FS at tt).
 
+- **Gain error at ff_hot.** The function bench's gain figure (the first block's four points)
+  read -0.71% at ss_cold, -1.87% at tt and -4.24% at ff_hot, and the core alone (core bench,
+  extracted, ideal feeds) -1.07%, -2.05% and -3.20%. Ammeters on the diode lines, nodes A and B
+  and the subtractor in a copy of the function run at ff_hot put it in the loop: with the
+  measured diode currents, I5 is 1.4% under I4*I6/I2 at the origin, where the M5 null sets it,
+  and 3.1% under at (+0.9, +0.9) Ib, which is -3.3% of gain. The receivers' slopes (0.990 and
+  0.991 of K) over the denominator's line (0.986 of K*Ib) give -0.5%, the subtractor's copy
+  -0.07%, and the copies M3 and M7, which run 0.6% under their diodes at (+0.9, +0.9) and 1.9%
+  over at (-0.9, -0.9), add terms in x and x^2 only. The cause is the diodes' drain-induced
+  barrier lowering: their drains swing four times their gates (0.47 to 1.09 V at ff_hot over
+  the four points), so the drain acts as a second input of weight sigma. In the loop
+  ln I5 = r (ln I4 + ln I6) - r^2 ln I2 with r = kappa w / (kappa w + sigma), and the product's
+  gain is about r^2, 1 - 2 sigma / (kappa w). Attempts:
+
+  1. vclamp from 6/14 to 7/14 of vdd, so that the diode nodes sit at the copies' drain level at
+     the origin: core alone -1.71% and -2.94% (tt, ff_hot), and core_static 2.49, 2.37 and
+     4.03% FS (tt, ss_cold, ff_hot) against 2.77, 2.54 and 4.33. Whole circuit: function 2.12%
+     FS at tt, 1.51% at ss_cold and 5.74% at ff_hot, with gain -1.87%, -0.71% and -4.24%.
+     Kept.
+  2. The diode inputs predistorted for sigma as for C_GD: each diode's part-unit smaller by dC
+     and its capacitor to vdd larger by dC, on copies of the extracted core's netlist. Each fF
+     moved the core's gain by +0.45 points at every corner (4 fF: +0.10, -1.21 and +1.06% at
+     tt, ff_hot and ss_cold), but the terms linear in each input grew from 0.3-1.4% FS to
+     1.9-3.0% FS, since the copies' own barrier lowering is no longer offset by r < 1, and the
+     core alone read 6.0% FS at tt and 8.8% at ss_cold against core_static's 5%. The trims
+     would remove those terms in the whole circuit, but the core's own row would be lost, so
+     it is not taken.
+  3. The denominator receiver's K set 1.72% under 8 (input and copy units 2.035u against the
+     output units' 2u), which raises the product's gain by 1.75% at every corner and centres
+     the spread. Single runs: function 4.41% FS at ff_hot (gain -2.59%), static 4.58% FS at
+     ff_hot and 4.21% at ss_cold (with the static bench's longer holds, below); the divider
+     read 4.43% at tt, 4.79% at ss_cold and 11.8% at ff_hot, against 2.02, 4.85 and 12.1%
+     before. Kept: function and static are met at every corner in those runs.
+
+  The repair at the cause is a cascode on each of the seven core devices, which holds every
+  drain still and takes sigma out of the loop, with the diode inputs back at Cin. It needs the
+  core redrawn and the headroom checked at ss_cold, where a diode's drain reaches vdd - 0.23 V
+  at -0.9 Ib, and is not built.
+
 Benches
 -------
 
@@ -253,6 +292,13 @@ Benches
   both inputs held 115 us. In a copy of the run at ss_cold both diode nodes, at 0.1 K*Ib, were
   still moving 0.1 V in 20 us inside the window, while every later point had settled. That
   point is now held 0.4 ms, and the row read 4.27% at tt and 4.01% at ss_cold.
+- **Static bench's points held too short.** With the denominator's K set low the static row
+  read 6.16% FS at ss_cold at (+0.9, -0.9) Ib, where the function bench reads under 1%. A copy
+  of that run with the pins and diode nodes saved showed each full-scale step moving the
+  receivers' pins 20 mV off vmid, returning with a time constant near 40 us, and the error at
+  that point still falling from 13.7 to -6.1% FS over the point's 120 us (n6 overshooting to
+  0.94 V). Every point is now held 200 us (the first of each grid 0.4 ms), and the row read
+  4.21% FS at ss_cold and 4.58% at ff_hot. The bench takes about 30% longer.
 - **Bench speed with the nulls.** The nulls add 66 cycles before ready and a flip of the test
   current every two cycles, and the circuit has grown to about 820 PSP devices (151 in the
   extracted core). One millisecond of the function bench during warm-up takes 44 s (2,900 time

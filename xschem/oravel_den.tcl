@@ -35,7 +35,12 @@ pin_regulation
 # they carried 5 to 9 times their own off current at ff_hot and d sat at 72 to 90 mV, under
 # 4 UT, so each copy followed its own drain voltage. At W/L 0.025 the factor is over 20 and d
 # sits at 128 to 154 mV there.
-k_mirror 2u 80u "input unit, 160 um2, W/L 0.025 for saturation at ff_hot"
+# The input units are 2.035u wide against the output units' 2u, so K is 1.72% under 8 (or 2)
+# and the product's gain 1.75% higher. The core's loop gives the product a gain error from the
+# drain-induced barrier lowering of its diodes, whose drains swing with their currents: -0.7%
+# at ss_cold, -1.9% at tt and -4.2% at ff_hot (function bench, gain of its four points). This
+# centres that spread; the copy units below are as wide as the input units.
+k_mirror 2u 80u "input unit, 163 um2, W/L 0.025 for saturation at ff_hot" 2.035u
 
 # DIVIDER COPY
 # As many units as the input side, so the pden diode carries Id in either range. An idle copy
@@ -43,9 +48,9 @@ k_mirror 2u 80u "input unit, 160 um2, W/L 0.025 for saturation at ff_hot"
 # so the high-range units are cut at the drain as the input units are.
 mos hv_nmos SGC d div dcopy vss 0.3u 1u 1 "gate switch"
 mos hv_nmos SGCO dcopy div_n vss vss 0.3u 1u 1 "holds the copy off"
-mos lv_nmos MCP1 copycascode dcopy vss vss 2u 80u 1 "copy unit"
+mos lv_nmos MCP1 copycascode dcopy vss vss 2.035u 80u 1 "copy unit, as wide as the input units"
 for {set i 2} {$i <= 4} {incr i} {
-    mos lv_nmos MCP$i copyhighdrain$i dhigh vss vss 2u 80u 1 "copy unit, high range"
+    mos lv_nmos MCP$i copyhighdrain$i dhigh vss vss 2.035u 80u 1 "copy unit, high range"
     mos hv_nmos MCS$i copycascode range copyhighdrain$i vss 1u 0.5u 1 "drain switch"
 }
 mos lv_nmos MKC copysw copyregulated copycascode vss 10u 0.5u 1 "copy cascode, gate under regulation"

@@ -180,14 +180,16 @@ proc drain_regulation {prefix sense out {units "output units'"}} {
 # by a drain regulation (prefix G) under a short output cascode: a diode-biased cascode left
 # them 50 to 70 mV above d at every corner, because the output cascode works at a much larger
 # drain voltage than the diode, and the units carried 2.5 to 3.8% more than the input unit.
-proc k_mirror {w l input_note} {
+# The input units may be given their own width (input_w), which sets K away from 8 or 2.
+proc k_mirror {w l input_note {input_w ""}} {
+    if {$input_w eq ""} { set input_w $w }
     mos lv_nmos MKI top top d vss 10u 0.5u 1 \
         "cascode diode, W/L 20 for a low stack, short for a small gate line"
-    mos lv_nmos MI1 d d vss vss $w $l 1 $input_note
+    mos lv_nmos MI1 d d vss vss $input_w $l 1 $input_note
     mos hv_nmos SGH d range dhigh vss 0.3u 1u 1 "gate switch"
     mos hv_nmos SGHO dhigh range_n vss vss 0.3u 1u 1 "holds the idle units off"
     for {set i 2} {$i <= 4} {incr i} {
-        mos lv_nmos MI$i dhighdrain$i dhigh vss vss $w $l 1 "input unit, high range"
+        mos lv_nmos MI$i dhighdrain$i dhigh vss vss $input_w $l 1 "input unit, high range"
         mos hv_nmos MIS$i d range dhighdrain$i vss 1u 0.5u 1 "drain switch"
     }
     for {set i 1} {$i <= 8} {incr i} {

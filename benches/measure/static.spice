@@ -2,14 +2,14 @@ meas tran ira find i(vra) at=1.5m
 let r_ohm = 0.1 / abs(ira)
 let fs = 0.81 * v(kgain) * r_ohm * i(vib)
 let error = 100 * v(settled) * (v(vout) - v(vmid) - v(kgain) * r_ohm * i(vib) * v(s1) * v(s2)) / fs
-let t_origin = t_low + 0.498m
+let t_origin = t_low + 4 * hold + 18u
 meas tran a_origin find v(xdut.nodea) at=$&t_origin
 meas tran b_origin find v(xdut.nodeb) at=$&t_origin
 meas tran mid_origin find v(vmid) at=$&t_origin
 let low_from = t_low - 0.1m
-let low_to = t_low + 1.47m
-let high_from = t_high
-let high_to = t_high + 1.57m
+let low_to = t_low + 12 * hold + 30u
+let high_from = t_high - 10u
+let high_to = t_high + 12 * hold + 30u
 let swing_a = 1e3 * (v(settled) * (v(xdut.nodea) - v(vmid)) + (1 - v(settled)) * (a_origin - mid_origin))
 let swing_b = 1e3 * (v(settled) * (v(xdut.nodeb) - v(vmid)) + (1 - v(settled)) * (b_origin - mid_origin))
 meas tran low_max max error from=$&low_from to=$&low_to

@@ -1,8 +1,10 @@
 static measure: -4% FS at the low range, +3% FS at the high range
 
-* The grids start at t_low and t_high, as the static bench sets them.
+* The grids' settled windows start at t_low and t_high and repeat every hold, as the static
+* bench sets them.
 .csparam t_low=2.0m
-.csparam t_high=5.02m
+.csparam t_high=5.12m
+.csparam hold=120u
 
 vmidsource vmid 0 0.6
 vlevel1 s1 0 0.9
