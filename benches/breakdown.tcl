@@ -14,12 +14,18 @@ set groups {
 }
 set cells {oravel_ref oravel_in oravel_den oravel_core oravel_sub oravel_tia oravel_servo}
 set samples 30
-# Parallel runs of each group, from the command line (tclsh benches/breakdown.tcl ?jobs?).
+# From the command line: tclsh benches/breakdown.tcl ?jobs? ?group ...?, the parallel runs of
+# each group and the groups to run. A group not named is read from its folder of an earlier run
+# (on the same netlists), and the table says which groups were run now.
 set jobs [expr {$argc > 0 ? [lindex $argv 0] : 2}]
+set chosen [lrange $argv 1 end]
 
 proc fail {message} {
     puts stderr "breakdown: $message"
     exit 1
+}
+foreach group $chosen {
+    if {![dict exists $groups $group]} { fail "no group $group" }
 }
 
 # NETLIST COPIES
@@ -81,8 +87,16 @@ proc read_row {folder samples} {
 }
 
 set rows {}
+set ran {}
 foreach {group members} $groups {
     set folder build/breakdown/$group
+    set command [list signoff sim signoff/oravel.toml feedthrough --corner ss_cold \
+        --samples $samples -j $jobs --schematic -D netlists=$folder/netlist --out $folder/signoff]
+    if {[llength $chosen] > 0 && $group ni $chosen} {
+        lappend rows $group [join $members ", "] {*}[read_row $folder/signoff $samples] [join $command]
+        continue
+    }
+    lappend ran $group
     file delete -force $folder
     file mkdir $folder/netlist
     foreach cell $cells {
@@ -94,10 +108,10 @@ foreach {group members} $groups {
             fail "no device lines found in $source"
         }
     }
-    set command [list signoff sim signoff/oravel.toml feedthrough --corner ss_cold \
-        --samples $samples -j $jobs --schematic -D netlists=$folder/netlist --out $folder/signoff]
     puts "running: [join $command]"
-    if {[catch {exec {*}$command >@stdout 2>@stderr}]} { fail "the $group run failed" }
+    # signoff exits non-zero where the row is missed, so the run is judged by its figures:
+    # read_row fails unless every sample printed one.
+    catch {exec {*}$command >@stdout 2>@stderr}
     lappend rows $group [join $members ", "] {*}[read_row $folder/signoff $samples] [join $command]
 }
 
@@ -108,7 +122,8 @@ foreach {group members mean sigma value command} $rows {
     puts [format "%-10s %-36s %8.2f %8.2f %12.2f" $group $members $mean $sigma $value]
 }
 puts ""
-puts "Feedthrough in % FS, ss_cold, $samples samples, core as schematic. Commands:"
+puts "Feedthrough in % FS, ss_cold, $samples samples, core as schematic. Run now: [join $ran {, }];"
+puts "the others were read from their folders. Commands:"
 foreach {group members mean sigma value command} $rows {
     puts "  $group: $command"
 }
