@@ -28,49 +28,54 @@ offset that is linear in one input is nulled at each reset, with no stored code.
 
 ## Results
 
-Figures from one `.ci/run` in a clean clone on 2026-12-24 (`signoff run signoff/oravel.toml`),
-with the extracted core and the schematics of every other block (signoff labels these rows
-"schematic" because the other leaves are), at the locked corners: tt (1.2 V, 27 C), ss_cold
-(1.08 V, 0 C, slow process and passives) and ff_hot (1.32 V, 70 C, fast). Rows that name no
+Figures from one `.ci/run` in a clean clone of commit c20db02 on 2026-12-24
+(`signoff run signoff/oravel.toml`), with the extracted core and the schematics of every other
+block (signoff labels these rows "schematic" because the other leaves are), at the locked
+corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow process and passives) and ff_hot
+(1.32 V, 70 C, fast). That run shared the machine with the records outside CI, and its static
+run at ff_hot was stopped by signoff's 30-minute limit; the static figure at ff_hot is from
+`signoff sim signoff/oravel.toml static --corner ff_hot` on the same circuit. Rows that name no
 range give the worse of the two ranges. The core alone, extracted, is from
 `signoff run signoff/oravel_core.toml` in the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, four quadrants and origin | <= 5% FS | 2.32 | | | met |
-| function | <= 5% FS | 2.32 | 1.71 | 5.59 | missed at ff_hot |
-| static_error | <= 5% FS | 3.16 | 4.33 | 5.58 | missed at ff_hot |
-| thd, low range | <= 2% | 1.66 | 2.43 | 1.32 | missed at ss_cold |
-| bw_low | >= 12 kHz | 19.3 | 19.4 | 35.8 | met |
-| bw_high | >= 40 kHz | 53.9 | 36.3 | 92.9 | missed at ss_cold |
-| feedthrough, mean + 3 sigma of 30 samples | <= 10% FS | | 8.40 | | met |
-| divider_error | <= 5% | 2.02 | 4.85 | 12.09 | missed at ff_hot |
-| drift, 1 ms to 100 ms, 70 C | <= 1% FS | | 0.77 | 0.44 | met |
-| power, low range | <= 1.5 uW | 1.44 | | | met |
+| function_tt, four quadrants and origin | <= 5% FS | 0.26 | | | met |
+| function | <= 5% FS | 0.26 | 2.75 | 4.41 | met |
+| static_error | <= 5% FS | 0.47 | 4.21 | 4.58 (single run) | met |
+| thd, low range | <= 2% | 1.80 | 2.62 | 1.31 | missed at ss_cold |
+| bw_low | >= 12 kHz | 18.8 | 18.3 | 35.7 | met |
+| bw_high | >= 40 kHz | 53.3 | 35.8 | 92.3 | missed at ss_cold |
+| feedthrough, mean + 3 sigma of 30 samples | <= 10% FS | | 8.03 | | met |
+| divider_error | <= 5% | 4.43 | 4.79 | 11.8 | missed at ff_hot |
+| drift, 1 ms to 100 ms, 70 C | <= 1% FS | | 0.03 | 0.18 | met |
+| power, low range | <= 1.5 uW | 1.43 | | | met |
 | stability, least phase margin | >= 60 deg | 66.9 | 24.6 | 58.8 | missed at ss_cold and ff_hot |
-| startup | <= 500 us | 77.5 | 106.8 | 41.9 | met |
+| startup | <= 500 us | 77.5 | 106.9 | 41.9 | met |
 | dynamic_range (stretch) | >= 40 dB | 48.7 | | | met |
-| drift_1s (stretch), 70 C | <= 1% FS | | 148.0 | 29.2 | missed |
+| drift_1s (stretch), 70 C | <= 1% FS | | 104.8 | 44.3 | missed |
 | model_thd | <= 0.3 pp | | | | no model yet |
 | logic_bench, failed checks | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
 | flow_setup, worst slack | >= 0 ns | 18308 | | | met |
 | flow_hold, worst slack | >= 0 ns | 0.104 | | | met |
 | flow_drc, route violations | 0 | 0 | | | met |
-| core_static, core alone (extracted) | <= 5% FS | 2.77 | 2.54 | 4.33 | met |
+| core_static, core alone (extracted) | <= 5% FS | 2.49 | 2.37 | 4.03 | met |
 
-The feedthrough's 30 samples at ss_cold have a mean of 3.13% FS and a sigma of 1.76% FS. The
-drawn core has zero DRC errors and matches its schematic. The project's own rule script reads
-2.2 um as the farthest N+ area from a substrate tie (LU.b, 20 um) and 0.40 um as the least
-spacing beside a wide Metal2 to Metal4 line. All three planted faults are caught: the diode
-input left at full Cin (function_tt), the hold closing on rst_line's edge (logic bench) and the
-clamps' substrate tie too far (the core's rule check). The sign-off run took 56 minutes on 8
-cores.
+The feedthrough row is 8.03% FS at mean plus 3 sigma of 30 samples at ss_cold. The drawn core
+has zero DRC errors and matches its schematic. The project's own rule script reads 2.2 um as the
+farthest N+ area from a substrate tie (LU.b, 20 um) and 0.40 um as the least spacing beside a
+wide Metal2 to Metal4 line. All three planted faults are caught: the diode input left at full
+Cin (function_tt), the hold closing on rst_line's edge (logic bench) and the clamps' substrate
+tie too far (the core's rule check). The sign-off run took 95 minutes while it shared the
+machine, and 56 minutes on 8 cores alone before the static bench's longer holds.
 
-The misses at ff_hot share one cause, a gain error of about -4.3%: the copies M3 and M7 run
-under their diodes because their drains sit at vmid, and the M5 null turns that imbalance into
-a gain error (`doc/failures.rst`). At ss_cold the servo's loop through M5 has 25 degrees of
-margin during the reset, and the TIA at the high range has 58.8 degrees at ff_hot.
+The function bench also prints the gain of its four quadrant points: +0.12% at tt, +1.54% at
+ss_cold and -2.59% at ff_hot. Its spread over the corners comes from the core's loop: the
+diodes' drains swing four times their gates, and their drain-induced barrier lowering lowers the
+loop's exponent, most at ff_hot. The denominator receiver's K is set 1.72% low to centre that
+spread (`doc/failures.rst`). At ss_cold the servo's loop through M5 has 25 degrees of margin
+during the reset, and the TIA at the high range has 58.8 degrees at ff_hot.
 
 ## Quick start
 
@@ -131,7 +136,10 @@ are missing.
 - **Denominator receiver** (`oravel_den`). The same pin regulation and K mirror with long units
   (2u/80u, four times the area) and no standing bias, its copy units' drains held at the input
   unit's level by their own amplifier. It is muted in multiplier mode, where it gives M2
-  K*Ib from pden, and in divider mode it takes the iden pin and its copy feeds pden.
+  K*Ib from pden, and in divider mode it takes the iden pin and its copy feeds pden. Its input
+  and copy units are 2.035u wide, so its K is 1.72% under the signal receivers' and the
+  product's gain 1.75% higher: that centres the loop's own gain error, -0.7% at ss_cold to
+  -4.2% at ff_hot, which comes from the diodes' drain-induced barrier lowering.
 - **Subtractor** (`oravel_sub`). A common-gate pMOS in its own well holds node B at vmid over a
   self-cascode nMOS mirror that sinks node B's current from node A.
 - **TIA** (`oravel_tia`). A two-stage Miller OTA with a 3.1 Mohm rhigh string (six segments of
@@ -143,7 +151,8 @@ are missing.
   diode sits at the held lines' level. In the trim nulls its mirror is swapped with the test
   current's sign.
 - **Reference** (`oravel_ref`). A weak-inversion beta multiplier with start-up gives I0 = 10 nA,
-  Ib, the bias lines, class-AB vmid and vclamp followers, the vrst replica and ibout.
+  Ib, the bias lines, class-AB vmid and vclamp followers, the vrst replica and ibout. vclamp sits
+  at vdd/2 like vmid, so the diode nodes rest at the copies' drain level at the origin.
 - **Sequencer** (`rtl/oravel_seq.sv`). The sequence below, under ngspice's d_cosim with Icarus
   in every bench, its outputs reaching the analog blocks through sg13g2_buf_1 cells.
 
@@ -203,8 +212,71 @@ After a reset the four gates sit about 0, 27, 27 and 54 mV from their lines at t
 bench's point. The part of the leak that does not cancel round the loop, L(0) + L(54) - 2 L(27),
 is -0.75 fA at ss and -1.54 fA at ff, against the plan's 1.5 fA.
 
+## Records outside CI
+
+Three records take hours, so they are make targets outside CI. Each names the commit it ran on.
+
+**Feedthrough by block group** (`make feedthrough-breakdown JOBS=4`, `benches/breakdown.tcl`):
+the feedthrough row at ss_cold, 30 samples, with mismatch kept in one group of blocks and
+switched off (mm_ok=0) in every other device, on the schematic core (`--schematic`), in % FS:
+
+| Group | Blocks with mismatch | Mean | Sigma | Mean + 3 sigma |
+|---|---|---|---|---|
+| before the nulls (second design review) | receivers | | | 25.6 |
+| | subtractor, TIA, servo | | | 10.8 |
+| | core | | | 9.2 |
+| | reference | | | 3.3 |
+| with the nulls, commit ab178ff | receivers (oravel_in, oravel_den) | 5.74 | 1.10 | 9.05 |
+| | core | 5.08 | 0.57 | 6.78 |
+| | subtractor, TIA, servo | 5.60 | 1.63 | 10.49 |
+| | reference | 5.11 | 0.36 | 6.20 |
+
+With the nulls every group reads a mean near 5% FS because these runs use the core's
+schematic, whose predistortion is balanced only for the extracted C_GD; the sigmas are the
+groups' shares. The sub-group with the servo, whose input pair sets the trims' residue, has the
+largest. The reference group was rerun alone after the script stopped on the output group's
+missed row (the script now judges a run by its sample figures); the other three are from the
+first run on the same netlists.
+
+**Gain sigma** (`make gain-sigma JOBS=3`, `benches/gain_sigma.tcl`): the function bench at
+ss_cold with 30 mismatch samples, each printing the gain error of its four quadrant points
+(extracted core). On commit ab178ff (before vclamp moved to vmid's level and the denominator's K
+was set low, which shift the mean and not the spread): mean -1.94%, sigma 5.01%, from -12.1% to
++10.7%. The worst sample's function error was 17.6% FS against a nominal 1.71%, so the
+product's gain spread over mismatch is far larger than its spread over the corners; the
+denominator receiver's and the signal receivers' K ratios and Ib are its likely sources, and
+no breakdown of it by block has been run.
+
+**Crossings** (`make crossings JOBS=2`, corners in `signoff/crossings.toml` and
+`signoff/crossings_core.toml`): each block's shortest bench once at ss, 1.32 V, 0 C
+(ss_cold_high); ff, 1.08 V, 70 C (ff_hot_low); ss, 1.08 V, 0 C with resistors and capacitors at
+their best case (ss_cold_passives_bcs); and ff, 1.32 V, 70 C with them at their worst case
+(ff_hot_passives_wcs). startup covers the reference, the sequencer and the servo's reset,
+stability every loop, function the receivers, core, subtractor and TIA, divider the
+denominator receiver, and the core bench the drawn core alone:
+
+On commit c20db02, the figures as each bench prints them (whole circuit with the extracted core,
+other blocks schematic; the core bench on the drawn core alone):
+
+| Bench | ss_cold_high | ff_hot_low | ss_cold_passives_bcs | ff_hot_passives_wcs | Limit |
+|---|---|---|---|---|---|
+| startup, us | 109.2 | 58.2 | 66.8 | 80.5 | <= 500 |
+| stability, least phase margin, deg | 55.0 | 58.2 | 41.6 | 67.4 | >= 60 |
+| function, % FS | 3.82 | 6.62 | 3.87 | no value | <= 5 |
+| divider_error, % | 7.69 | 11.5 | 7.11 | 19.5 | <= 5 |
+| core_static (core alone, extracted), % FS | 2.50 | 4.17 | 3.75 | 2.73 | <= 5 |
+
+Every block works at every crossing but one: at ff_hot_passives_wcs the function bench stopped
+59 us after power-down with "timestep too small" at vmid, the failure that the function bench
+also showed once at ff_hot in an earlier sign-off run. The function row misses at
+ff_hot_low, where the loop's gain error (-3.3%) is not centred by the denominator's K; the
+stability and divider misses are those of the locked corners. None is mended yet; they stand
+in `signoff/pending`.
+
 ## Not yet done
 
-`signoff/pending` holds every row that is not met and every part that is not built yet: the
-Verilog-A model and its fault, the crossings, the feedthrough breakdown's run, and the bench
-speed, which puts every whole-circuit bench over 2 minutes at one corner since the nulls.
+`signoff/pending` holds every row that is not met and every part that is not built yet: THD,
+bw_high and stability at ss_cold, the divider at ff_hot, the crossings' misses, the stretch
+row drift_1s, the Verilog-A model and its fault, and the bench speed, which puts every
+whole-circuit bench over 2 minutes at one corner since the nulls and the sign-off run over
+the 30-minute aim.
