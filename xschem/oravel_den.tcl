@@ -40,7 +40,8 @@ pin_regulation
 # drain-induced barrier lowering of its diodes, whose drains swing with their currents: -0.7%
 # at ss_cold, -1.9% at tt and -4.2% at ff_hot (function bench, gain of its four points). This
 # centres that spread; the copy units below are as wide as the input units.
-k_mirror 2u 80u "input unit, 163 um2, W/L 0.025 for saturation at ff_hot" 2.035u
+set input_w 2.035u
+k_mirror 2u 80u "input unit, 163 um2, W/L 0.025 for saturation at ff_hot" $input_w
 
 # DIVIDER COPY
 # As many units as the input side, so the pden diode carries Id in either range. An idle copy
@@ -48,9 +49,9 @@ k_mirror 2u 80u "input unit, 163 um2, W/L 0.025 for saturation at ff_hot" 2.035u
 # so the high-range units are cut at the drain as the input units are.
 mos hv_nmos SGC d div dcopy vss 0.3u 1u 1 "gate switch"
 mos hv_nmos SGCO dcopy div_n vss vss 0.3u 1u 1 "holds the copy off"
-mos lv_nmos MCP1 copycascode dcopy vss vss 2.035u 80u 1 "copy unit, as wide as the input units"
+mos lv_nmos MCP1 copycascode dcopy vss vss $input_w 80u 1 "copy unit, as wide as the input units"
 for {set i 2} {$i <= 4} {incr i} {
-    mos lv_nmos MCP$i copyhighdrain$i dhigh vss vss 2.035u 80u 1 "copy unit, high range"
+    mos lv_nmos MCP$i copyhighdrain$i dhigh vss vss $input_w 80u 1 "copy unit, high range"
     mos hv_nmos MCS$i copycascode range copyhighdrain$i vss 1u 0.5u 1 "drain switch"
 }
 mos lv_nmos MKC copysw copyregulated copycascode vss 10u 0.5u 1 "copy cascode, gate under regulation"
