@@ -17,9 +17,7 @@ tgate SM pin vmid div_n div vdd vss
 # DENOMINATOR
 # There is no standing bias. The denominator is DC in both modes, so the trough pole that the
 # signal receivers need it for does not arise, and its return would cost 0.1 uW.
-for {set i 1} {$i <= 4} {incr i} {
-    mos lv_pmos MA$i addsw pden vdd vdd 2u 8u 1 "pden unit, adds Ib in multiplier mode"
-}
+mos lv_pmos MA addsw pden vdd vdd 8u 8u 4 "four pden units, add Ib in multiplier mode"
 # The add switch is thick-oxide. Open in divider mode, a thin-oxide one leaked 0.17 nA into x at
 # ff_hot, 1.5% of the denominator at 0.6 Ib.
 mos hv_pmos MAS x div addsw vdd 1u 0.5u 1 "add switch, closed while div is low"

@@ -20,19 +20,11 @@ tgate SM pin vmid mute mute_n vdd vss
 # thirty-two at the low range and eight at the high range. They return into the output, not
 # into the output cascode's source: there they would leave the cascode at a quarter of the
 # input cascode's density, and its source up to 70 mV above the level of d.
-for {set i 1} {$i <= 4} {incr i} {
-    mos lv_pmos MA$i addsw pden vdd vdd 2u 8u 1 "pden unit, adds Iden"
-}
-for {set i 1} {$i <= 2} {incr i} {
-    mos lv_pmos MS$i standing pden vdd vdd 2u 8u 1 "pden unit, standing bias"
-}
+mos lv_pmos MA addsw pden vdd vdd 8u 8u 4 "four pden units, add Iden"
+mos lv_pmos MS standing pden vdd vdd 4u 8u 2 "two pden units, standing bias"
 mos lv_pmos MAS x add_n addsw vdd 1u 0.5u 1 "add switch"
-for {set i 1} {$i <= 8} {incr i} {
-    mos lv_pmos MR$i out pden vdd vdd 2u 8u 1 "pden unit, returns the standing bias"
-}
-for {set i 9} {$i <= 32} {incr i} {
-    mos lv_pmos MR$i rlow pden vdd vdd 2u 8u 1 "pden unit, returns the standing bias at the low range"
-}
+mos lv_pmos MR out pden vdd vdd 16u 8u 8 "eight pden units, return the standing bias"
+mos lv_pmos MRL rlow pden vdd vdd 48u 8u 24 "24 pden units, return the standing bias at the low range"
 mos lv_pmos MRS out range rlow vdd 2u 0.5u 1 "low-range switch, closed while range is low"
 
 # PIN REGULATION
@@ -46,8 +38,7 @@ pin_regulation
 # thick-oxide, because an open thin-oxide switch with vdd on one side leaks at ff_hot.
 inverter XIT test test_n vdd vss
 inverter XICH chop chop_n vdd vss
-mos lv_pmos MTP1 testadd pden vdd vdd 2u 8u 1 "pden unit, test current"
-mos lv_pmos MTP2 testadd pden vdd vdd 2u 8u 1 "pden unit, test current"
+mos lv_pmos MTP testadd pden vdd vdd 4u 8u 2 "two pden units, test current"
 mos hv_pmos STP1 testadd test_n testmid vdd 1u 0.5u 1 "test switch, on while test is high"
 mos hv_pmos STP2 testmid chop_n x vdd 1u 0.5u 1 "test switch, on while chop is high"
 mos hv_pmos STM1 standing test x vdd 1u 0.5u 1 "standing bias on while test is low"
@@ -67,9 +58,7 @@ mos lv_pmos MTD trimbias pden vdd vdd 2u 8u 1 "pden unit, Iden/4 into the tail d
 # 1u/40u units left a settling tail of 4.4 mV on vout from 5 to 20 ms after ready at ss, 70 C
 # (drift 2.16% FS), so the units stay at 1u/10u.
 mos lv_nmos MTND trimbias trimbias vss vss 1u 10u 1 "tail diode"
-for {set i 1} {$i <= 4} {incr i} {
-    mos lv_nmos MTT$i trimtail trimbias vss vss 1u 10u 1 "tail unit, four give Iden"
-}
+mos lv_nmos MTT trimtail trimbias vss vss 4u 10u 4 "four tail units give Iden"
 mos hv_nmos MTA trimmirror trim trimtail vss 20u 1u 1 "trim side, weak inversion"
 mos hv_nmos MTB vdd vrst trimtail vss 20u 1u 1 "reference side at vrst"
 mos lv_pmos MTM trimmirror trimmirror vdd vdd 2u 8u 1 "mirror diode, long for ff_hot"
@@ -102,14 +91,10 @@ k_mirror 2u 20u "input unit, 40 um2, W/L 0.1 keeps d above 0.12 V at ff_hot"
 mos hv_nmos SGC d copy_en dcopy vss 0.3u 1u 1 "gate switch"
 mos hv_nmos SGCO dcopy copy_en_n vss vss 0.3u 1u 1 "holds the copy off"
 mos lv_nmos MCP1 copycascode dcopy vss vss 2u 20u 1 "copy unit"
-for {set i 2} {$i <= 4} {incr i} {
-    mos lv_nmos MCP$i copycascode dhigh vss vss 2u 20u 1 "copy unit, high range"
-}
+mos lv_nmos MCPH copycascode dhigh vss vss 6u 20u 3 "three copy units, high range"
 mos lv_nmos MKC copysw top copycascode vss 10u 0.5u 1 "copy cascode, matches MKI"
 mos hv_nmos MCS copy copy_en copysw vss 1u 0.5u 1 "copy switch"
-for {set i 1} {$i <= 4} {incr i} {
-    mos lv_pmos MCR$i copyret pden vdd vdd 2u 8u 1 "pden unit, returns the copy's standing bias"
-}
+mos lv_pmos MCR copyret pden vdd vdd 8u 8u 4 "four pden units, return the copy's standing bias"
 mos hv_pmos MCRS copy copy_en_n copyret vdd 1u 0.5u 1 "copy return switch, thick oxide, 161 pA off at ff_hot as thin"
 # WIRE LOADS
 mim CWX x vss 2u 2u "wire load, estimated"

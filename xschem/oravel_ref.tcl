@@ -26,9 +26,7 @@ foreach {name in} {E en R range D div} {
 mos lv_pmos MP1 pbias pbias vdd vdd 1u 10u 1 "pbias diode, 1 unit at I0"
 mos lv_pmos MP2 nbias pbias vdd vdd 1u 10u 1 "1 unit, feeds the nbias diode"
 mos lv_nmos MN1 nbias nbias vss vss 1u 10u 1 "nbias diode, 1 unit at I0"
-for {set i 1} {$i <= 8} {incr i} {
-    mos lv_nmos MN2$i pbias nbias core_source vss 1u 10u 1 "8 units, ln 8 sets the resistor drop"
-}
+mos lv_nmos MN2 pbias nbias core_source vss 8u 10u 8 "8 units, ln 8 sets the resistor drop"
 set resistor_top core_source
 for {set i 1} {$i <= 8} {incr i} {
     set bottom [expr {$i == 8 ? "core_bottom" : "core_r$i"}]
@@ -77,25 +75,19 @@ for {set i 2} {$i <= 4} {incr i} {
     mos hv_nmos MFS$i ib_p range feed_high$i vss 0.5u 1u 1 "range switch, thick oxide for low leak"
 }
 mos lv_pmos MPM1 ib_p ib_p vdd vdd 1.5u 100u 1 "master unit, 150 um2 for 0.25% and a V_ov that leaves ibout 0.3 V"
-for {set i 2} {$i <= 4} {incr i} {
-    mos lv_pmos MPM$i ib_p ib_p_high vdd vdd 1.5u 100u 1 "master unit, high range"
-}
+mos lv_pmos MPMH ib_p ib_p_high vdd vdd 4.5u 100u 3 "three master units, high range"
 mos lv_pmos MPH ib_p_high range_bar ib_p vdd 0.5u 1u 1 "joins the high-range gates, small, gate line only"
 mos lv_pmos MPO ib_p_high range vdd vdd 0.5u 1u 1 "parks the high-range gates at vdd, small, gate line only"
 
 # IBOUT
 mos lv_pmos MO1 ibout ib_p vdd vdd 1.5u 100u 1 "Ib unit, saturated from 0.25 V of drain"
-for {set i 2} {$i <= 4} {incr i} {
-    mos lv_pmos MO$i ibout ib_p_high vdd vdd 1.5u 100u 1 "Ib unit, high range"
-}
+mos lv_pmos MOH ibout ib_p_high vdd vdd 4.5u 100u 3 "three Ib units, high range"
 
 # PDEN FEED
 # Cascode mirror, so the copy's lower units see the master's drain voltage. The nMOS units sit
 # near 0.16 V of gate, where their gate leak stays under 0.3% at ff_hot.
-for {set i 1} {$i <= 4} {incr i} {
-    set gate [expr {$i == 1 ? "ib_p" : "ib_p_high"}]
-    mos lv_pmos MT$i ib_n_cascode $gate vdd vdd 1.5u 100u 1 "Ib unit, feeds the nMOS master"
-}
+mos lv_pmos MT1 ib_n_cascode ib_p vdd vdd 1.5u 100u 1 "Ib unit, feeds the nMOS master"
+mos lv_pmos MTH ib_n_cascode ib_p_high vdd vdd 4.5u 100u 3 "three Ib units, high range feed"
 mos lv_nmos MNM1 ib_n ib_n vss vss 3u 100u 1 "nMOS master unit, 300 um2 for matching"
 mos lv_nmos MD1 pden_low ib_n vss vss 3u 100u 1 "pden unit, matches the nMOS master"
 # A parked unit of this low-threshold device still leaks 4% of I0 at ff_hot, so the high-range
@@ -118,9 +110,7 @@ mos hv_nmos MDO1 pden_gate div vss vss 0.5u 1u 1 "feed off in divider mode, smal
 mos hv_nmos MDO2 pden_gate en_bar vss vss 0.5u 1u 1 "feed off while en is low, small, gate line only"
 
 # PDEN DIODE
-for {set i 1} {$i <= 4} {incr i} {
-    mos lv_pmos MPD$i pden pden vdd vdd 2u 8u 1 "pden diode unit, shared geometry"
-}
+mos lv_pmos MPD pden pden vdd vdd 8u 8u 4 "four pden diode units, shared geometry"
 
 # VRST
 mos hv_pmos MR vrst vrst vdd vdd 40u 0.75u 4 "1/6 of the 240u core device, so I0 gives its 60 nA density"
@@ -194,10 +184,8 @@ proc buffer {prefix in out pair_w pair_l tail_l stack_scale units cc_side notes}
     mos hv_nmos M${p}NS1 ${p}_nstack ${p}_nstack vss vss [format %.3gu [expr {$k * 1}]] 1u 1 "n stack, $k output units"
 
     # output
-    for {set i 1} {$i <= $units} {incr i} {
-        mos lv_pmos M${p}OP$i $out ${p}_pgate vdd vdd 0.5u 5u 1 "output unit, small gate for little leak, $unit_note"
-        mos hv_nmos M${p}ON$i $out ${p}_ngate vss vss 1u 1u 1 "output unit, thick oxide for no gate leak, $unit_note"
-    }
+    mos lv_pmos M${p}OP $out ${p}_pgate vdd vdd [units $units 0.5u] 5u $units "output units, small gate for little leak, $unit_note"
+    mos hv_nmos M${p}ON $out ${p}_ngate vss vss [units $units 1u] 1u $units "output units, thick oxide for no gate leak, $unit_note"
     mim C${p}P $out ${p}_pgate $cc_side $cc_side "Miller, $cc_note"
     mim C${p}N $out ${p}_ngate $cc_side $cc_side "Miller, $cc_note"
 

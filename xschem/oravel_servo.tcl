@@ -49,10 +49,8 @@ mos lv_nmos MNA da ina tail vss 8u 16u 1 "input pair, weak inversion"
 mos lv_nmos MNB db vmid tail vss 8u 16u 1 "input pair, weak inversion"
 foreach {side drain} {A da B db} {
     set middle load_$side
-    mos hv_pmos ML${side}1 $middle load vdd vdd 10u 0.75u 1 "mirror load, upper unit"
-    mos hv_pmos ML${side}2 $middle load vdd vdd 10u 0.75u 1 "mirror load, upper unit"
-    mos hv_pmos ML${side}3 $drain load $middle vdd 10u 0.75u 1 "mirror load, lower unit"
-    mos hv_pmos ML${side}4 $drain load $middle vdd 10u 0.75u 1 "mirror load, lower unit"
+    mos hv_pmos ML${side}U $middle load vdd vdd 20u 0.75u 2 "mirror load, two upper units"
+    mos hv_pmos ML${side}L $drain load $middle vdd 20u 0.75u 2 "mirror load, two lower units"
 }
 
 # OUTPUT SWAP

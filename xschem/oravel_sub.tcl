@@ -6,8 +6,7 @@ cell oravel_sub {vdd inout vss inout vmid in pbias in nodeb inout nodea inout}
 # Node B is the source of a common-gate pMOS, so it is a low-impedance node and the loop has one
 # dominant pole at the amplifier output. Thin-oxide nMOS loads of 2u/4u leak 4 nA each at ff_hot
 # against the 10 nA they carry, which moved node B by 19 mV there, so the loads are long.
-mos lv_pmos MT1 tail pbias vdd vdd 1u 10u 1 "tail, 2 x I0"
-mos lv_pmos MT2 tail pbias vdd vdd 1u 10u 1 "tail, 2 x I0"
+mos lv_pmos MT tail pbias vdd vdd 2u 10u 2 "tail, two I0 units"
 mos lv_pmos MPA amid vmid tail vdd 4u 4u 1 "input pair, weak inversion"
 mos lv_pmos MPB gate nodeb tail vdd 4u 4u 1 "input pair, weak inversion"
 mos lv_nmos MLA amid amid vss vss 1u 20u 1 "mirror load, 0.7 nA off current at ff_hot"

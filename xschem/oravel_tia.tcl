@@ -27,12 +27,8 @@ mos lv_nmos MBI input_cascode input_cascode tail vss 0.5u 64u 1 \
 mim CQ input_cascode vss 18u 18u "0.49 pF, 1 degree short of a large capacitor"
 
 # TAIL
-for {set i 1} {$i <= 3} {incr i} {
-    mos lv_nmos MT$i tail_base nbias bias_return vss 1u 10u 1 "I0 unit, 20 nA pair and 10 nA for MBB"
-}
-for {set i 4} {$i <= 13} {incr i} {
-    mos lv_nmos MT$i tail_high nbias bias_return_high vss 1u 10u 1 "I0 unit, adds 100 nA at the high range"
-}
+mos lv_nmos MT tail_base nbias bias_return vss 3u 10u 3 "three I0 units, 20 nA pair and 10 nA for MBB"
+mos lv_nmos MTH tail_high nbias bias_return_high vss 10u 10u 10 "ten I0 units, add 100 nA at the high range"
 mos lv_nmos MTC tail source_cascode tail_base vss 12u 1u 1 "cascode, W/L 40 times the units"
 mos lv_nmos MTCH tail source_cascode tail_high vss 40u 1u 2 "cascode, W/L 40 times the units"
 
@@ -52,12 +48,8 @@ mos lv_pmos MOUT vout stage1 vdd vdd 5u 1u 1 "output device, 10 times the mirror
 mos lv_pmos MPARK stage1 en vdd vdd 0.5u 4u 1 "holds MOUT off while disabled, long for low leak"
 
 # SINK
-for {set i 1} {$i <= 12} {incr i} {
-    mos lv_nmos MS$i sink_base nbias bias_return vss 1u 10u 1 "I0 unit, sink 120 nA at the low range"
-}
-for {set i 13} {$i <= 32} {incr i} {
-    mos lv_nmos MS$i sink_high nbias bias_return_high vss 1u 10u 1 "I0 unit, adds 200 nA at the high range"
-}
+mos lv_nmos MS sink_base nbias bias_return vss 12u 10u 12 "twelve I0 units, sink 120 nA at the low range"
+mos lv_nmos MSH sink_high nbias bias_return_high vss 20u 10u 20 "twenty I0 units, add 200 nA at the high range"
 mos lv_nmos MSC vout source_cascode sink_base vss 48u 1u 4 "cascode, W/L 40 times the units"
 mos lv_nmos MSCH vout source_cascode sink_high vss 80u 1u 4 "cascode, W/L 40 times the units"
 

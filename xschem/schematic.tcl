@@ -118,6 +118,12 @@ proc rhigh {instance plus minus body w l {note ""}} {
 
 proc cell {name ports} { schematic::begin $name $ports }
 
+# total width of count parallel units of the given width, for one multi-finger device
+proc units {count width} {
+    if {![regexp {^([0-9.]+)u$} $width -> number]} { error "units: width $width is not in um" }
+    return [format %gu [expr {$count * $number}]]
+}
+
 # writes NAME.sch beside the calling script
 proc done {} {
     set script [file normalize [info script]]
@@ -192,9 +198,7 @@ proc k_mirror {w l input_note {input_w ""}} {
         mos lv_nmos MI$i dhighdrain$i dhigh vss vss $input_w $l 1 "input unit, high range"
         mos hv_nmos MIS$i d range dhighdrain$i vss 1u 0.5u 1 "drain switch"
     }
-    for {set i 1} {$i <= 8} {incr i} {
-        mos lv_nmos MO$i cascode d vss vss $w $l 1 "output unit"
-    }
+    mos lv_nmos MO cascode d vss vss [units 8 $w] $l 8 "eight output units, one finger each"
     mos lv_nmos MKO out regulated cascode vss 40u 0.25u 1 \
         "output cascode, short for a small gate under regulation"
     drain_regulation G cascode regulated
