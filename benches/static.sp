@@ -1,4 +1,4 @@
-oravel static error: a grid over +-0.9 Ib of both inputs, low range then high range
+oravel static error: a grid over +-0.9 Ib of both inputs, low range, then high range after a power-down
 
 .include harness.spice
 
@@ -6,8 +6,9 @@ oravel static error: a grid over +-0.9 Ib of both inputs, low range then high ra
 .param clk_pulses=1000000
 
 * TIMING
-* The low-range grid starts 0.1 ms before t_start, and range rises after it, which starts a
-* restart. The high-range grid follows once that has ended, at t_high_start. Each point is held
+* The low-range grid starts 0.1 ms before t_start. After it pd is asserted for 0.2 ms and range
+* rises, so the high-range grid is read after the reference's wake from power-down and the whole
+* sequence that follows it, from t_high_start. Each point is held
 * for hold, and its last 20 us are its settled window. At ss_cold a full-scale step moves the
 * receivers' pins 20 mV off vmid, and they return with a time constant near 40 us, so a point
 * held 120 us was read 5 to 6% FS off where it settles. The first point of each grid, a step
@@ -17,7 +18,8 @@ oravel static error: a grid over +-0.9 Ib of both inputs, low range then high ra
 .param hold=200u
 .param t_low={t_start+0.3m}
 .param t_range={t_low+12*hold+50u}
-.param t_high_start={t_range+t_restart}
+.param t_power_down=0.2m
+.param t_high_start={t_range+t_power_down+t_sequence}
 .param t_high={t_high_start+0.4m}
 .csparam t_low={t_low}
 .csparam t_high={t_high}
@@ -26,7 +28,8 @@ oravel static error: a grid over +-0.9 Ib of both inputs, low range then high ra
 * PINS
 vclkon clk_on 0 pwl(0 1 {t_low-0.41m} 1 {t_low-0.41m+10n} 0 {t_range-0.01m} 0 {t_range-0.01m+10n} 1
 + {t_high_start-0.07m} 1 {t_high_start-0.07m+10n} 0)
-vpd pd_s 0 0
+vpd pd_s 0 pwl(0 0 {t_range} 0 {t_range+5n} {vdd} {t_range+t_power_down} {vdd}
++ {t_range+t_power_down+5n} 0)
 vrange range_s 0 pwl(0 0 {t_range} 0 {t_range+5n} {vdd})
 vdiv div_s 0 0
 
