@@ -57,13 +57,17 @@ test: setup rules
 	tclsh tests/run_tests.tcl
 	$(PYTHON_EXE) tests/rules_tests.py
 
-# The typical-corner benches, one after another, and one table of their rows. A missed row
-# does not stop the others; only a bench that could not run fails the target.
+# The typical-corner benches, side by side on the machine's cores, and one table of their rows.
+# A missed row does not stop the others; only a bench that could not run fails the target.
 TYPICAL := function static thd bw divider power startup stability noise
+CORES ?= $(shell nproc)
 typical: all
-	@rm -rf build/typical
+	@rm -rf build/typical build/typical.*.log
+	@printf '%s\n' $(TYPICAL) | xargs -P $(CORES) -I BENCH sh -c \
+		'echo "typical: BENCH running"; \
+		signoff sim signoff/oravel.toml BENCH --corner tt --out build/typical/BENCH >build/typical.BENCH.log 2>&1; \
+		echo "typical: BENCH done"'
 	@for bench in $(TYPICAL); do \
-		signoff sim signoff/oravel.toml $$bench --corner tt --out build/typical/$$bench >build/typical.$$bench.log 2>&1; \
 		test -f build/typical/$$bench/spec/table.md || { echo "typical: $$bench left no table, see build/typical.$$bench.log" >&2; exit 1; }; \
 	done
 	@head -n 2 build/typical/function/spec/table.md
@@ -106,3 +110,25 @@ crossings: all
 .PHONY: gain-sigma
 gain-sigma: all
 	tclsh benches/gain_sigma.tcl run $(JOBS)
+
+# BANDWIDTH AGAINST THE OPERATING POINT
+# The bandwidth bench with the driven input about -0.85 to +0.85 Ib, at the three corners. The
+# trough's pole falls with its current, so the row's origin is not the worst point.
+OPERATING_POINTS := -0.85,-0.5,0,0.5,0.85
+.PHONY: bw-operating-point
+bw-operating-point: all
+	signoff sim signoff/oravel.toml bw --corner tt,ss_cold,ff_hot --at operating_point=$(OPERATING_POINTS) \
+		-j $(JOBS) --out build/bw_operating_point >build/bw_operating_point.log 2>&1; \
+		test -f build/bw_operating_point/spec/table.md || { echo "bw-operating-point: no table, see build/bw_operating_point.log" >&2; exit 1; }
+	@cat build/bw_operating_point/spec/table.md
+
+# SUPPLY STEPS
+# The supply bench at several steps after the reset, both ways, at the slow and fast corners:
+# the largest step that still meets 5% FS and 1% FS.
+SUPPLY_STEPS := 0.02,0.05,0.1,0.15,0.24
+.PHONY: supply-steps
+supply-steps: all
+	signoff sim signoff/oravel.toml supply --corner ss_cold,ff_hot --at supply_step=$(SUPPLY_STEPS) \
+		-j $(JOBS) --out build/supply_steps >build/supply_steps.log 2>&1; \
+		test -f build/supply_steps/spec/table.md || { echo "supply-steps: no table, see build/supply_steps.log" >&2; exit 1; }
+	@cat build/supply_steps/spec/table.md
