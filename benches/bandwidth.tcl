@@ -8,11 +8,11 @@ proc read_gains {path} {
     if {[catch {open $path} handle]} { fail "cannot read $path" }
     set gains [dict create]
     foreach line [split [read $handle] \n] {
-        if {![regexp {^\s*gain_(\w+?)_([0-9.]+)khz\s*=\s*(\S*)\s*$} $line -> range frequency value]} continue
+        if {![regexp {^\s*gain_(low|high)_x([12])_([0-9.]+)khz\s*=\s*(\S*)\s*$} $line -> range input frequency value]} continue
         if {![regexp {^[0-9.]+([eE][-+]?[0-9]+)?$} $value] || ![string is double -strict $value] || $value <= 0} {
             fail "unreadable gain in '$line'"
         }
-        dict lappend gains $range [list $frequency $value]
+        dict lappend gains $range,$input [list $frequency $value]
     }
     close $handle
     return $gains
@@ -42,8 +42,15 @@ proc crossing {points} {
 set path [expr {$argc ? [lindex $argv 0] : [file join [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}] run.log]}]
 set gains [read_gains $path]
 set lines {}
+# The row takes the worse input in each range.
 foreach range {low high} {
-    if {![dict exists $gains $range]} { fail "no gains for the $range range" }
-    lappend lines [format "bw_%s_khz = %.4g" $range [crossing [dict get $gains $range]]]
+    set worst ""
+    foreach input {1 2} {
+        if {![dict exists $gains $range,$input]} { fail "no gains for input $input at the $range range" }
+        set bandwidth [crossing [dict get $gains $range,$input]]
+        lappend lines [format "bw_%s_x%d_khz = %.4g" $range $input $bandwidth]
+        if {$worst eq "" || $bandwidth < $worst} { set worst $bandwidth }
+    }
+    lappend lines [format "bw_%s_khz = %.4g" $range $worst]
 }
 puts [join $lines \n]
