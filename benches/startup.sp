@@ -1,88 +1,30 @@
-oravel_ref start-up: supply ramp, then a restart by en
+oravel start-up: the whole circuit from the supply ramp, then the wake from a power-down
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../build/netlist/oravel_ref.spice
+.include harness.spice
 
 .param vdd=1.2
-.options method=gear reltol=1e-4
+.param clk_pulses=1000000
 
-xref vdd 0 en range div vmid vclamp vrst nbias pbias pden ibout oravel_ref
+* TIMING
+* The supply is at its final value at 10 us. rst_n is released at 40 us and the sequencer
+* raises en two cycles later. The FG reset then mutes the inputs and clamps the diode nodes, so
+* from 1.1 to 1.4 ms every current here is at its bias value. pd is asserted at 1.5 ms for
+* 0.2 ms, and the same currents are read again from 2.6 to 2.9 ms.
+.param t_pd=1.5m
+.csparam t_pd={t_pd}
 
-* SUPPLY AND CONTROLS
-* en follows the supply up, drops at 700 us and rises again at 900 us.
-vsupply vdd 0 pwl(0 0 10u {vdd})
-ven en_s 0 pwl(0 0 10u {vdd} 700u {vdd} 700.005u 0 900u 0 900.005u {vdd})
-ren en_s en 1k
+* PINS
+vclkon clk_on 0 1
+vpd pd_s 0 pwl(0 0 {t_pd} 0 {t_pd+5n} {vdd} {t_pd+0.2m} {vdd} {t_pd+0.2m+5n} 0)
 vrange range_s 0 0
-rrange range_s range 1k
 vdiv div_s 0 0
-rdiv div_s div 1k
-
-* LOADS
-* Gate lines carry unit copies as the other blocks do, and the bench copies run from their own
-* supply so that vsupply carries the reference alone.
-vload vdd_load 0 pwl(0 0 10u {vdd})
-vmidref midref 0 {vdd/2}
-vib ibout midref 0
-xn1 midref nbias 0 0 sg13_lv_nmos w=1u l=10u
-xn2 midref nbias 0 0 sg13_lv_nmos w=1u l=10u
-xn3 midref nbias 0 0 sg13_lv_nmos w=1u l=10u
-xn4 midref nbias 0 0 sg13_lv_nmos w=1u l=10u
-xp1 midref pbias vdd_load vdd_load sg13_lv_pmos w=1u l=10u
-xp2 midref pbias vdd_load vdd_load sg13_lv_pmos w=1u l=10u
-xp3 midref pbias vdd_load vdd_load sg13_lv_pmos w=1u l=10u
-xp4 midref pbias vdd_load vdd_load sg13_lv_pmos w=1u l=10u
-xd1 midref pden vdd_load vdd_load sg13_lv_pmos w=2u l=8u
-xd2 midref pden vdd_load vdd_load sg13_lv_pmos w=2u l=8u
-xd3 midref pden vdd_load vdd_load sg13_lv_pmos w=2u l=8u
-xd4 midref pden vdd_load vdd_load sg13_lv_pmos w=2u l=8u
-cmid vmid 0 20p
-cclamp vclamp 0 4p
-crst vrst 0 4p
+vs1 s1 0 0
+vs2 s2 0 0
+vs3 s3 0 0
 
 .control
-tran 0.2u 1.6m uic
-let ib = i(vib)
-
-* FIRST START
-* The last crossing of the 2% band covers both an approach from below and an overshoot. The
-* sentinel is set first because a failed measure leaves its vector as it was.
-meas tran final_supply avg ib from=600u to=700u
-let band_supply = abs(ib / final_supply - 1)
-let settle_supply = -1
-meas tran settle_supply when band_supply=0.02 cross=last from=10u to=700u
-let started = 0
-if final_supply > 1n
-  if settle_supply > 0
-    let started = 1
-  end
-end
-if started > 0
-  let startup = (settle_supply - 10u) * 1e6
-  echo "startup_us = $&startup"
-else
-  echo "start-up after the supply ramp not measured: ibout did not settle above 1 nA"
-end
-
-* RESTART BY EN
-meas tran final_en avg ib from=1.5m to=1.6m
-let band_en = abs(ib / final_en - 1)
-let settle_en = -1
-meas tran settle_en when band_en=0.02 cross=last from=900.005u to=1.6m
-let started = 0
-if final_en > 1n
-  if settle_en > 0
-    let started = 1
-  end
-end
-if started > 0
-  let startup_en = (settle_en - 900.005u) * 1e6
-  echo "startup_en_us = $&startup_en"
-else
-  echo "start-up by en not measured: ibout did not settle above 1 nA"
-end
+save i(vib) i(v.xdut.vfeed_n2) i(v.xdut.vfeed_n4) i(v.xdut.vfeed_n6)
+tran 1u 2.9m uic
+.include measure/startup.spice
 .endc
 .end

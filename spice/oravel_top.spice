@@ -15,11 +15,17 @@ xref vdd vss en range_q div_q vmid vclamp vrst nbias pbias pden ibout oravel_ref
 
 * RECEIVERS
 * The x receiver takes the test current during the y null and carries the x trim.
-xin1 vdd vss vmid iin1 n4 pden pden pbias range_q mute vdd vss inject_x chop trim_x vrst rst_fg_n
+xin1 vdd vss vmid iin1 n4_feed pden pden pbias range_q mute vdd vss inject_x chop trim_x vrst rst_fg_n
 + rst_line_n hold_n oravel_in
-xin2 vdd vss vmid iin2 n6 pden pden pbias range_q mute vdd vss inject_y chop trim_y vrst rst_fg_n
+xin2 vdd vss vmid iin2 n6_feed pden pden pbias range_q mute vdd vss inject_y chop trim_y vrst rst_fg_n
 + rst_line_n hold_n oravel_in
-xden vdd vss vmid iden n2 pden pden pbias range_q div_q oravel_den
+xden vdd vss vmid iden n2_feed pden pden pbias range_q div_q oravel_den
+
+* DIODE FEEDS
+* Zero-volt ammeters, so that a bench reads the core's bias currents.
+vfeed_n2 n2 n2_feed 0
+vfeed_n4 n4 n4_feed 0
+vfeed_n6 n6 n6_feed 0
 
 * CORE
 xcore vdd vss vclamp vclamp vrst vnull n2 n4 n6 nodea nodeb clamp rst_fg_n rst_line_n hold_n
