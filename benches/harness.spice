@@ -23,7 +23,14 @@
 .csparam t_restart={t_restart}
 
 * SUPPLY
-vsupply vdd 0 pwl(0 0 10u {vdd})
+* A bench may move the supply by supply_step toward the other end of its range over 1 ms from
+* t_supply_move, and back from t_supply_back. Other benches leave the step at zero.
+.param supply_step=0
+.param t_supply_move=10
+.param t_supply_back=20
+vsupply vdd 0 pwl(0 0 10u {vdd} {t_supply_move} {vdd}
++ {t_supply_move+1m} {vdd+(vdd<1.2?supply_step:0-supply_step)}
++ {t_supply_back} {vdd+(vdd<1.2?supply_step:0-supply_step)} {t_supply_back+1m} {vdd})
 
 * DIGITAL PINS
 * Every pin is driven through 1 kohm. The clock stops low wherever clk_on is 0.
