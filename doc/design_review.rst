@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, and a second time
-later from the plan and the specification alone. Each finding below is a case that was worked
+The plan was reviewed before design by reviewers who had no part in it, a second time later
+from the plan and the specification alone, and a third time once the drawn core and the
+offset nulls had been measured (rows 27 to 52, with the revised plan's own check). Each finding below is a case that was worked
 through the plan, with the fix that the design carries and the run that covers it here. Where
 the covering bench exists its figures are in the README; a row that is still missed is listed
 in ``signoff/pending``.
@@ -190,3 +191,156 @@ in ``signoff/pending``.
      - Node probes first (recorded in doc/failures.rst). K = 8 with R near 3.1 Mohm; the return
        units stay on n4 (off it they shifted K by 3%); the output cascode's gate line shortened
      - thd bench, every corner
+   * - 27
+     - The bandwidth bench normalised its bursts to a step read 95 us after it starts (14% high at
+       the low range, tt) and drove input 1 about 0.5 Ib, a favourable point
+     - Weakens verification of bw_low and bw_high
+     - Bursts about the origin of each input in turn with the other at 0.9 Ib, the worse printed,
+       normalised to the larger of K*R*dI*I2/Ib and a step settled for 250 us; the bandwidth
+       against the operating point is a record outside CI
+     - bw bench at every corner; tests of the projection on known poles; ``make bw-operating-
+       point``
+   * - 28
+     - The drift figure was the difference of two points, so an excursion that returns between them
+       was missed
+     - Weakens verification of drift
+     - The largest excursion from the 1 ms value over the whole window
+     - drift and drift_long benches; tests with a bump and a dip that return
+   * - 29
+     - The start-up bench ran the reference alone with a few unit gates and judged ibout, which
+       pden does not feed
+     - Weakens verification of startup
+     - The whole circuit from the supply ramp: ibout and the three diode feeds (ammeters in the top
+       level) within 2%, and the same after a power-down
+     - startup bench at every corner, with tests
+   * - 30
+     - The stability bench fed its blocks through ideal buffers and typed levels that the circuit
+       has left
+     - Leaves the stability row unmeasured
+     - Rebuilt on the whole circuit as built, bias from oravel_ref, loops through the floating
+       gates judged at operating points read in the transient
+     - stability bench at every corner
+   * - 31
+     - The power row leaves out the sequencer, whose d_cosim draws no supply current
+     - Risks power
+     - The flow reports the sequencer's power at tt, with the clock running and stopped, and the
+       README adds it to the power row's figure
+     - flow command bench (logic_power_nw, logic_leakage_nw); power bench
+   * - 32
+     - README figures disagreed with the failure notes, a static figure came from a separate run,
+       and the datasheet was on no list
+     - Weakens the record
+     - Every figure from one clean-clone run named by commit; the datasheet listed with no colon
+       until it exists
+     - README; signoff/pending
+   * - 33
+     - Gain over mismatch, 5.0% sigma at ss_cold, from sources the plan did not name
+     - Weakens accuracy over mismatch (no locked row)
+     - Stated with its breakdown; a gain null is a later mode
+     - gain-sigma record in the README
+   * - 34
+     - A supply change after reset is absorbed by the diode nodes: up to 11% FS at ff_hot and 9.3%
+       FS at ss_cold in the review's runs
+     - Breaks function after a battery droop
+     - vb on vdd; the receivers' trims give zero output at zero trim, so their output no longer
+       follows vrst and the supply
+     - supply bench (project's own row supply_step) at ss_cold and ff_hot; ``make supply-steps``
+   * - 35
+     - The K mirror's thin-oxide output cascode leaks at ff_hot, so the units' drains leave d
+     - Risks static, function and divider at ff_hot
+     - Output cascode under the leakage rule, d at least 4 U_T
+     - static, function and divider benches at ff_hot
+   * - 36
+     - The vrst replica was sized for 60 nA while the core runs at 80 nA
+     - Risks static_error
+     - Replica at the core's density, re-sized with the smaller device
+     - function and static at every corner
+   * - 37
+     - Input weight 0.252: the trough's pole, THD and bw_high at ss_cold, the DIBL gain error and
+       the supply sensitivity all scale with 1/w
+     - Blocks thd and bw_high
+     - FG devices 120u/0.75u (W/L 160), gate lines guarded by their own inputs, nothing extra on
+       the diode nodes; the weight printed by the core bench from the extracted core
+     - core bench (weight, core_static); thd, bw, static on the redrawn core
+   * - 38
+     - The servo's loop through M5 crosses near its reset pair's pole at ss_cold
+     - Blocks stability
+     - A kit rhigh in series with the hold, its zero placed at that pole
+     - stability bench at every corner
+   * - 39
+     - 'timestep too small' at vmid after power-down at ff_hot in three circuits
+     - Risks function at ff_hot; blocked the divider repair
+     - Cause found from vmid and the class-AB follower's currents and mended in the circuit
+     - static bench (reads the high range after a power-down) at ff_hot; startup bench's wake
+   * - 40
+     - CI took 56 minutes on 8 cores, feedthrough's 30 samples 43% of it
+     - Risks every landing
+     - Parallel units merged into multi-finger devices, the power-down cycle moved to the static
+       bench, the diode fault aimed at the core's own bench, make typical in parallel
+     - ``.ci/run`` time in a clean clone, in the README
+   * - 41
+     - The feedthrough bench ran the low range only
+     - Weakens verification of feedthrough
+     - Both ranges, the worse printed
+     - feedthrough, 30 samples at ss_cold
+   * - 42
+     - The divider bench scales its inputs to the Ib measured at the same corner, read as an easing
+     - None
+     - No change: the specification takes errors against the Ib measured at the same corner
+     - divider bench
+   * - 43
+     - A smaller FG device lowers vrst about 35 mV at ss_cold, so the servo's loads would sit about
+       35 mV above the held lines
+     - Breaks static_error
+     - Loads re-sized with the replica, to sit within 1 mV of the held lines
+     - servo load block bench; function and static at every corner
+   * - 44
+     - The reset pairs rise to about 76 Mohm at the lower vrst: M5's line pole falls under the
+       crossover and the trims are only partly zeroed in the FG reset
+     - Breaks stability; risks feedthrough
+     - The servo's zero placed at the pole as rebuilt; the trim's own reset pair sized to zero the
+       trim within the FG reset
+     - stability bench; trim block bench
+   * - 45
+     - The trim pair's tail loses headroom at ss_cold, high range, at the lower vrst
+     - Risks feedthrough at the high range
+     - Trim pair widened; trim redesigned with zero output at zero trim
+     - feedthrough at both ranges; trim block bench
+   * - 46
+     - The plan's null step still raised the servo's tail eightfold
+     - Risks static_error if built as written
+     - The plan follows the built 5 nA tail
+     - none needed
+   * - 47
+     - The bench-time levers give about 41 minutes, not 30
+     - Risks the CI budget
+     - xtrtol tried again once vmid's wake is mended; what stays over 30 minutes is listed with its
+       figure
+     - ``.ci/run`` time in a clean clone; signoff/pending
+   * - 48
+     - A pMOS cascode on each copy into node A has no headroom at ss_cold
+     - Breaks every row if built
+     - Not built
+     - none needed
+   * - 49
+     - Holding M1, M3 and M7 but not M5 turns the copies' common shift into a term of its own
+     - Would create the term it targets
+     - Not built
+     - none needed
+   * - 50
+     - The supply term is 9.3% FS at ss_cold with vb on vclamp or vdd, while the core's copies
+       account for 0.55% FS; each trim's tail follows vrst
+     - Leaves the supply repair incomplete
+     - The trim's output made independent of the supply (zero at zero trim)
+     - supply bench; the trim block bench prints the trim's current before and after a step
+   * - 51
+     - Three regulating amplifiers would take 36 of the 50 nW left
+     - Risks power
+     - Not built
+     - none needed
+   * - 52
+     - The gain error at ff_hot was credited to DIBL, which the kit puts at 1.35% of the core
+       alone's -3.2%
+     - Weakens the plan's reasoning
+     - The core bench prints its gain at every corner before and after the weight change
+     - core bench's gain figure at ff_hot

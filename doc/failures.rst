@@ -319,6 +319,13 @@ Benches
   (4.2 ms an iteration, 2.8 iterations a point), so neither option nor solver can give the
   twofold saving that the 30-minute aim needs. Open.
 
+- **Longer steps after ready in the drift benches.** With the maximum step raised from 100 us
+  to 1 ms the drift bench at tt, 70 C read 13.8% FS against 0.50% FS with 100 us (a copy of
+  the same run with vout written out): vout crept 31 mV over 50 ms, because the floating
+  nodes' charge is not held over such steps. The run still took 12,879 time points against
+  13,774, since nearly all of them fall in the reset sequence. drift_long with 10 ms steps
+  stopped at 0.46 s with "timestep too small" at vmid. Both benches keep 100 us.
+
 Open limits
 -----------
 
