@@ -9,18 +9,24 @@ oravel core static error: the translinear core alone, reset, then the origin and
 .param sweep={reset_end + 4*period}
 .csparam ib={ib}
 .csparam kgain={kgain}
+.csparam sweep={sweep}
+.csparam point={point}
+
+.include ../build/netlist/oravel_ref.spice
 
 * SUPPLY
 vsupply vdd 0 pwl(0 0 10u {vdd})
 
 * BIAS LEVELS
-* vb is tied to vclamp, at vdd/2 as the reference sets it, as in oravel_top. vrst comes from
-* the reference's replica, a diode of 1/6 of the core device at I0 = 10 nA, and vnull takes the
-* same level here.
-bclamp clamp_level 0 v=0.5*v(vdd)
-rclamp clamp_level vclamp 1k
-xreplica vrst vrst vdd vdd sg13_hv_pmos w=40u l=0.75u ng=4
-ireplica vrst 0 {ib}
+* vclamp, vrst and vmid come from the reference itself, enabled with the supply at the low range.
+* vnull takes vrst's level here, and vb is tied to vdd as in oravel_top. Ib goes out at ibout into
+* a source at mid-supply, as the harness takes it.
+xref vdd 0 en range div vmid vclamp vrst nbias pbias pden ibout oravel_ref
+ren vdd en 1k
+rrange range 0 1k
+rdiv div 0 1k
+vib ibout ibref 0
+vibref ibref 0 {vdd/2}
 
 * RESET SEQUENCE
 * Clamps and switches closed from the supply ramp on, then rst_fg_n opens, rst_line_n a cycle
@@ -62,17 +68,17 @@ c6 n6 0 0.47p
 * 1/gm of node B's common-gate device at 160 nA is 210 kohm, which both regulation loops divide
 * by their gain, and 5 kohm keeps the nodes within the 1.4 mV over the sweep that the loop
 * relies on.
-bmid mid 0 v=v(vdd)/2
+bmid mid 0 v=v(vmid)
 ra nodea sense_a 5k
 vsa sense_a mid 0
 rb nodeb sense_b 5k
 vsb sense_b mid 0
 
-xdut vdd 0 vclamp vclamp vrst vrst n2 n4 n6 nodea nodeb clamp rst_fg_n rst_line_n hold_n
+xdut vdd 0 vdd vclamp vrst vrst n2 n4 n6 nodea nodeb clamp rst_fg_n rst_line_n hold_n
 + oravel_core
 
 .control
-save i(vsa) i(vsb) v(s1) v(s2) v(settled)
+save i(vsa) i(vsb) v(s1) v(s2) v(settled) v(n4) v(n6) v(xdut.fg5)
 tran 1u 2.62m uic
 .include measure/core.spice
 .endc

@@ -60,30 +60,29 @@ proc device {kind x y w l} {
 
 # TRUNKS
 # One vertical Metal3 line a net, right of the devices; rows, switches and the array land on them.
-# Every floating-gate line runs between two vdd lines, because a bare neighbour on a long line
-# gave tens of fF between gates and onto the diode nodes.
-set trunk_nets {n2 n4 n6 nodea nodeb vb vclamp clamp vdd fg2 vdd fg4 vdd fg5 vdd fg6 vdd}
+# Each floating-gate line runs between the lines of its own two inputs (vb and vdd are one node
+# at the top level), so its coupling adds alike to both inputs and no shield is needed.
+set trunk_nets {nodea nodeb vclamp clamp vb fg2 n2 fg4 n4 fg5 n6 fg6 vdd}
+set trunk_left 25.0
 set trunk_bottom -10.5
 set trunk_top 91.0
 set position 0
 foreach net $trunk_nets {
-    set x [expr {43.0 + 0.8 * $position}]
+    set trunk($net) [expr {$trunk_left + 0.8 * $position}]
     incr position
-    if {![info exists trunk($net)]} { set trunk($net) $x }
-    vwire 3 $x $trunk_bottom $trunk_top
-    if {$net eq "vdd"} { via $x $trunk_top 3 4 }
+    vwire 3 $trunk($net) $trunk_bottom $trunk_top
 }
-hwire 4 $trunk_top $trunk(vdd) [expr {43.0 + 0.8 * ($position - 1)}]
 
 # FLOATING-GATE ROWS
-# Each row is one diffusion: a dummy finger at each end, then 32 fingers sharing one gate.
+# Each row is one diffusion: a dummy finger at each end, then 16 fingers sharing one gate.
 # Sources and dummies go down to the row's vdd bus, drains up to two Metal2 buses, in the
 # order ABBA so that both devices of a row share a centroid.
 set width 15.0
 set length 0.75
 set region 0.38
 set pitch [expr {$length + $region}]
-set row_length [expr {35 * $region + 34 * $length}]
+set fingers 18
+set row_length [expr {($fingers + 1) * $region + $fingers * $length}]
 set rows {
     fg2 n2 nodeb
     fg4 n4 nodea
@@ -105,9 +104,9 @@ foreach {gate drain_a drain_b} $rows {
     rect hvpdiff 0 $y0 $row_length [expr {$y0 + $width}]
 
     # fingers
-    for {set finger 0} {$finger < 34} {incr finger} {
+    for {set finger 0} {$finger < $fingers} {incr finger} {
         set left [expr {$region + $finger * $pitch}]
-        if {$finger == 0 || $finger == 33} {
+        if {$finger == 0 || $finger == $fingers - 1} {
             rect poly $left [expr {$y0 - 0.75}] [expr {$left + $length}] [expr {$y0 + $width + 0.18}]
             set centre [expr {$left + $length / 2}]
             rect pc [expr {$centre - 0.08}] [expr {$y0 - 0.6}] [expr {$centre + 0.08}] [expr {$y0 - 0.44}]
@@ -126,11 +125,11 @@ foreach {gate drain_a drain_b} $rows {
 
     # source and drain straps
     set drain 0
-    for {set number 0} {$number < 35} {incr number} {
+    for {set number 0} {$number <= $fingers} {incr number} {
         set x [expr {$number * $pitch + $region / 2}]
         rect hvpdc [expr {$x - 0.08}] [expr {$y0 + 0.07}] [expr {$x + 0.08}] [expr {$y0 + $width - 0.07}]
         set net vdd
-        if {$number % 2 == 0 && $number > 0 && $number < 34} {
+        if {$number % 2 == 0 && $number > 0 && $number < $fingers} {
             set side [lindex {a b b a} [expr {$drain % 4}]]
             set net [expr {$side eq "a" ? $drain_a : $drain_b}]
             incr drain
@@ -162,8 +161,8 @@ rect nwell -0.7 [expr {$row_base - 2.6}] [expr {$row_length + 0.7}] \
 # pairs mirrored through the array's centre. A diode input is three units and one part-unit
 # (P), so that with its C_GD cell (G) it adds up to one input capacitor.
 set unit 7.6
-set part 6.71
-set overlap 3.53
+set part 7.19
+set overlap 2.18
 set caps {
     fg2 vb input    fg4 n2 input    fg6 vb input    fg5 n4 input
     fg5 n6 input    fg2 n2 diode    fg4 n4 diode    fg6 n6 diode
@@ -180,9 +179,11 @@ lset slots 16 [list fg2 vdd $overlap]
 lset slots 17 [list fg6 vdd $overlap]
 lset slots 18 [list fg4 vdd $overlap]
 
-set array_nets {vb n2 n4 n6 vdd fg2 vdd fg4 vdd fg5 vdd fg6 vdd}
+# The channel between two columns holds the tracks in the trunks' order, and every track and bus
+# runs the full height and width, so that each gate's two neighbours couple to it alike.
+set array_nets {vb fg2 n2 fg4 n4 fg5 n6 fg6 vdd}
 set channel [expr {0.8 * [llength $array_nets]}]
-set array_left 57.6
+set array_left [expr {$trunk(vdd) + 1.4}]
 set slot_width [expr {10.8 + $channel}]
 set slot_height 12.0
 set bus_base 60.4
@@ -219,15 +220,16 @@ for {set number 0} {$number < 35} {incr number} {
 
 # channel tracks, a bus each
 set right [expr {$array_left + 6 * $slot_width + $channel}]
+set bus_top [expr {$bus_base + 0.8 * ([llength $array_nets] - 1)}]
 set number 0
 foreach net $array_nets {
     set y [expr {$bus_base + 0.8 * $number}]
     for {set column 0} {$column < 7} {incr column} {
         set x [expr {$array_left + $column * $slot_width + 0.4 + 0.8 * $number}]
-        vwire 3 $x 0 $y
+        vwire 3 $x 0 $bus_top
         via $x $y 3 4
     }
-    hwire 4 $y $trunk($net) $right
+    hwire 4 $y $trunk(vb) $right
     via $trunk($net) $y 3 4
     incr number
 }
@@ -235,7 +237,7 @@ foreach net $array_nets {
 # RESET PAIRS
 # A cell a gate: the gate-side switch in its own well, tied to the midpoint, then the line-side
 # and hold switches in a well tied to the reset line.
-set switch_left 62.0
+set switch_left [expr {$array_left + 4.4}]
 set control_top 91.0
 set index 0
 foreach {gate line} {fg2 vrst fg4 vrst fg6 vrst fg5 vnull} {
@@ -325,6 +327,13 @@ rect metal1 2.0 -3.8 26.0 -3.2
 # PORTS
 foreach net {vdd n2 n4 n6 nodea nodeb vb vclamp clamp} { pin $net 3 $trunk($net) $trunk_top }
 pin vss 1 14.0 -3.5
+
+# gate names, so that a bench can probe the extracted gates
+foreach net {fg2 fg4 fg5 fg6} {
+    box values [grid [expr {$trunk($net) - 0.1}]]um [grid [expr {$trunk_top - 0.1}]]um \
+        [grid [expr {$trunk($net) + 0.1}]]um [grid [expr {$trunk_top + 0.1}]]um
+    label $net c metal3
+}
 
 cd $out
 save oravel_core

@@ -22,7 +22,9 @@ xin2 vdd vss vmid iin2 n6 pden pden pbias range_q mute vdd vss inject_y chop tri
 xden vdd vss vmid iden n2 pden pden pbias range_q div_q oravel_den
 
 * CORE
-xcore vdd vss vclamp vclamp vrst vnull n2 n4 n6 nodea nodeb clamp rst_fg_n rst_line_n hold_n
+* The bias devices' second inputs (vb) sit on vdd, so that after the reset the whole loop follows
+* the supply and only the copies' drains see a step.
+xcore vdd vss vdd vclamp vrst vnull n2 n4 n6 nodea nodeb clamp rst_fg_n rst_line_n hold_n
 + oravel_core
 
 * OUTPUT PATH

@@ -7,34 +7,35 @@ cell oravel_core {
 }
 
 # TRANSLINEAR LOOP
-# Every floating-gate device is 240u/0.75u in 16 fingers: W/L 320 keeps M5 under IC 0.005 at its
-# 3.61x peak, W*L 180 um^2 gives about 1% current matching, and L 0.75u keeps DIBL between a master
-# and its copy small.
-mos hv_pmos M2 n2 fg2 vdd vdd 240u 0.75u 16 "bias diode, K*Ib"
-mos hv_pmos M1 nodeb fg2 vdd vdd 240u 0.75u 16 "copy of M2 on its gate"
-mos hv_pmos M4 n4 fg4 vdd vdd 240u 0.75u 16 "input 1 diode, K*(Iin1+Ib)"
-mos hv_pmos M3 nodea fg4 vdd vdd 240u 0.75u 16 "copy of M4 on its gate"
-mos hv_pmos M6 n6 fg6 vdd vdd 240u 0.75u 16 "input 2 diode, K*(Iin2+Ib)"
-mos hv_pmos M7 nodea fg6 vdd vdd 240u 0.75u 16 "copy of M6 on its gate"
-mos hv_pmos M5 nodeb fg5 vdd vdd 240u 0.75u 16 "output, M4*M6/M2"
-mos hv_pmos M5D vdd fg5 vdd vdd 240u 0.75u 16 "dummy, gives fg5 the load of a shared gate"
+# Every floating-gate device is 120u/0.75u in 8 fingers of 15u. W/L 160 keeps gm/Id within 0.5%
+# of weak inversion at M5's 3.61x peak (289 nA), and the gate is half that of W/L 320 at the
+# same length, which raises the input weight. L 0.75u keeps DIBL between a diode and its copy
+# small.
+mos hv_pmos M2 n2 fg2 vdd vdd 120u 0.75u 8 "bias diode, K*Ib"
+mos hv_pmos M1 nodeb fg2 vdd vdd 120u 0.75u 8 "copy of M2 on its gate"
+mos hv_pmos M4 n4 fg4 vdd vdd 120u 0.75u 8 "input 1 diode, K*(Iin1+Ib)"
+mos hv_pmos M3 nodea fg4 vdd vdd 120u 0.75u 8 "copy of M4 on its gate"
+mos hv_pmos M6 n6 fg6 vdd vdd 120u 0.75u 8 "input 2 diode, K*(Iin2+Ib)"
+mos hv_pmos M7 nodea fg6 vdd vdd 120u 0.75u 8 "copy of M6 on its gate"
+mos hv_pmos M5 nodeb fg5 vdd vdd 120u 0.75u 8 "output, M4*M6/M2"
+mos hv_pmos M5D vdd fg5 vdd vdd 120u 0.75u 8 "dummy, gives fg5 the load of a shared gate"
 
 # INPUT CAPACITORS
-# Weight w = Cin/C_T = 0.25. Every input capacitor is four 7.6u units (351 fF) of the layout's
-# common-centroid array, repeated here so that LVS compares unit with unit. A diode input is
-# Cin - C_GD (three units and a part-unit), with C_GD put back to vdd, so the diode's own
-# gate-drain capacitance completes its weight. C_GD is 19.3 fF, read from the extracted core:
-# 12.4 fF of overlap in the kit's model of the 240u/0.75u device as extracted (pre_layout=0, at
-# 80 nA), and 6.9 fF of wiring between its drain straps and its gate. The schematic's devices
-# keep the kit's pre-layout overlap of 40.6 fF, so only the extracted core balances its diode
-# inputs, and the whole-circuit rows simulate the extracted core.
+# Every input capacitor is four 7.6u units (351 fF) of the layout's common-centroid array,
+# repeated here so that LVS compares unit with unit. A diode input is Cin - C_GD (three units and
+# a part-unit), with C_GD put back to vdd, so the diode's own gate-drain capacitance completes
+# its weight. C_GD is 10.2 fF, read from the extracted core: 6.2 fF of overlap in the kit's model
+# of the 120u/0.75u device as extracted (pre_layout=0, at 80 nA), and 4.0 fF of wiring between
+# its drain straps and its gate. The schematic's devices keep the kit's pre-layout overlap, so
+# only the extracted core balances its diode inputs, and the whole-circuit rows simulate the
+# extracted core.
 foreach {name gate input} {C2B fg2 vb C4A fg4 n2 C6B fg6 vb C5A fg5 n4 C5B fg5 n6} {
     for {set unit 1} {$unit <= 4} {incr unit} { mim $name$unit $gate $input 7.6u 7.6u }
 }
 foreach {name gate input} {C2 fg2 n2 C4 fg4 n4 C6 fg6 n6} {
     for {set unit 1} {$unit <= 3} {incr unit} { mim ${name}D$unit $gate $input 7.6u 7.6u }
-    mim ${name}DP $gate $input 6.71u 6.71u "part-unit, 68.6 fF: Cin - C_GD with the three units"
-    mim ${name}G $gate vdd 3.53u 3.53u "C_GD 19.3 fF, extracted"
+    mim ${name}DP $gate $input 7.19u 7.19u "part-unit, 78.7 fF: Cin - C_GD with the three units"
+    mim ${name}G $gate vdd 2.18u 2.18u "7.5 fF, sets C_T equal to fg5's"
 }
 
 # RESET PAIRS
