@@ -30,6 +30,22 @@ Floating-gate core
   crossover. The pair is 0.6u/1u and 0.6u/0.5u and the hold capacitor 15 pF. The servo's margin
   at tt went from 50.8 to 66 deg.
 
+- **Input weight 0.252.** The drawn core's gates had w = 0.252 (C_T 1414 fF at fg4, ss_cold,
+  211 fF of it vdd shields), and the M4 diode node's pole at the trough set THD at ss_cold to
+  2.62% and bw_high to 35.8 kHz. The devices are now 120u/0.75u (W/L 160, 36 mV per e-fold from
+  2.2 to 289 nA at ss_cold) and the shields are replaced by the gates' own input lines (Drawn
+  core, below). The core bench (``signoff sim signoff/oravel_core.toml core``, extracted) reads
+  w = 0.365, 0.375 and 0.351 at tt, ss_cold and ff_hot, and core_static 2.15, 2.07 and 3.45% FS.
+  The whole circuit's THD at ss_cold went to 1.77%.
+- **Gain error at ff_hot after the weight change (finding 49).** The core bench's gain figure at
+  ff_hot was -2.95% before the change (vb on vclamp, typed replica) and is -2.05% after it.
+  Single-device runs of the 120u/0.75u device at ff_hot give the diodes' barrier lowering as
+  0.0021 V of gate per volt of drain, so 2 sigma/w is 1.18% at w = 0.351 (1.65% at 0.252). The
+  device law with a fixed drain (M5 at 289 nA) is within 0.03% FS of the product at
+  (+0.9, +0.9) Ib there, so moderate inversion is not the rest. About 0.9 points stay without a
+  cause; the error sits mostly at (+0.9, +0.9) Ib (-3.3% FS there with the other points at
+  -1.3 to +2.3% FS).
+
 Drawn core
 ----------
 
@@ -48,6 +64,21 @@ Drawn core
   19.3 fF (overlap plus 6.9 fF of drain wiring) gives 2.8% FS. The schematic core keeps the
   kit's pre-layout overlap, so it no longer balances its diode inputs, and only the extracted
   core is simulated in the whole-circuit rows.
+- **Shields on the gate lines.** Each gate's two vdd shields took 211 fF of the 1414 fF of C_T.
+  The trunks and the array's channel tracks are now ordered vb, fg2, n2, fg4, n4, fg5, n6, fg6,
+  vdd, so every gate line runs between the lines of its own two inputs (vb and vdd are one node
+  at the top level), and every track and bus runs the full length. Each gate couples 81 to 85 fF
+  to each of its inputs, which adds to both alike, and 29 fF to vdd. Couplings to nodes that are
+  not inputs stay under 4 fF.
+- **C_GD of the redrawn device.** The kit's model of the 120u/0.75u device as extracted
+  (pre_layout=0, 80 nA) has 6.2 fF of gate-drain overlap at tt (5.9 at ss, 6.4 at ff), and the
+  extraction adds 3.9 to 4.1 fF between each diode's drain and its gate beyond its other input,
+  so C_GD is 10.2 fF. With the part-unit at Cin - C_GD and the vdd unit at C_GD, a small-step
+  weight deck (n2, n4 and n6 stepped by 20 mV after the reset, gates read) found fg4's n4 input
+  0.23 to 0.26% light and fg5's weights 0.2 to 0.35% above the diode gates', because each diode
+  gate carries one more capacitor slot of wiring. The part-unit is 7.19u (78.7 fF) and the vdd
+  unit 2.18u (7.5 fF), which brings every input of every gate within 0.2% of the others at tt
+  and ss_cold.
 - **Nodes A and B behind the open-loop impedance.** In the core bench, with nodes A and B behind
   the common-gate device's 210 kohm, node B rose 50 mV at (+0.9, +0.9) Ib and the core read
   5.4% FS. The bench holds them through 5 kohm, the regulated nodes' closed-loop level.

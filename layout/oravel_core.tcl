@@ -159,7 +159,8 @@ rect nwell -0.7 [expr {$row_base - 2.6}] [expr {$row_length + 0.7}] \
 # CAPACITOR ARRAY
 # Five rows of seven slots, the input capacitors in unit cells of 7.6 um, each placed as two
 # pairs mirrored through the array's centre. A diode input is three units and one part-unit
-# (P), so that with its C_GD cell (G) it adds up to one input capacitor.
+# (P), which with the diode's own C_GD add up to one input capacitor. The cell to vdd (G) gives a
+# diode gate the C_T of fg5, whose slots carry one cell's wiring less.
 set unit 7.6
 set part 7.19
 set overlap 2.18

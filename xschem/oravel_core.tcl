@@ -23,12 +23,13 @@ mos hv_pmos M5D vdd fg5 vdd vdd 120u 0.75u 8 "dummy, gives fg5 the load of a sha
 # INPUT CAPACITORS
 # Every input capacitor is four 7.6u units (351 fF) of the layout's common-centroid array,
 # repeated here so that LVS compares unit with unit. A diode input is Cin - C_GD (three units and
-# a part-unit), with C_GD put back to vdd, so the diode's own gate-drain capacitance completes
-# its weight. C_GD is 10.2 fF, read from the extracted core: 6.2 fF of overlap in the kit's model
-# of the 120u/0.75u device as extracted (pre_layout=0, at 80 nA), and 4.0 fF of wiring between
-# its drain straps and its gate. The schematic's devices keep the kit's pre-layout overlap, so
-# only the extracted core balances its diode inputs, and the whole-circuit rows simulate the
-# extracted core.
+# a part-unit), so the diode's own gate-drain capacitance completes its weight. C_GD is 10.2 fF,
+# read from the extracted core: 6.2 fF of overlap in the kit's model of the 120u/0.75u device as
+# extracted (pre_layout=0, at 80 nA), and 4.0 fF of wiring between its drain straps and its gate.
+# A small-step weight run on the extracted core set the last 1 fF: the part-unit is 78.7 fF, and
+# the unit to vdd (7.5 fF) gives each diode gate the C_T of fg5, whose slots carry one cell's
+# wiring less. The schematic's devices keep the kit's pre-layout overlap, so only the extracted
+# core balances its diode inputs, and the whole-circuit rows simulate the extracted core.
 foreach {name gate input} {C2B fg2 vb C4A fg4 n2 C6B fg6 vb C5A fg5 n4 C5B fg5 n6} {
     for {set unit 1} {$unit <= 4} {incr unit} { mim $name$unit $gate $input 7.6u 7.6u }
 }
@@ -41,12 +42,14 @@ foreach {name gate input} {C2 fg2 n2 C4 fg4 n4 C6 fg6 n6} {
 # RESET PAIRS
 # pMOS switches, closed at 0 V and open at vdd, where they sit 0.45 V beyond off. Each well is
 # tied to the switch's own source, not to vdd: with the well at vdd the body effect left the
-# gate side at pS at ss_cold, and a reset took 50 ms. The pair is sized so that M5's reset
-# line keeps its pole above the servo's crossover at ss_cold. Tied to the midpoint, the gate
-# side's drain junction also sees only the few mV between gate and midpoint.
+# gate side at pS at ss_cold, and a reset took 50 ms. With vrst at the 120u device's density
+# (0.544 V at ss_cold) a pair is 75 Mohm there, so M5's reset line has a pole near 1.8 kHz with
+# fg5's C_T of 1.17 pF, where the servo's integrator places its zero. The four pairs stay alike,
+# because a wider M5 pair alone would inject unequally. Tied to the midpoint, the gate side's
+# drain junction also sees only the few mV between gate and midpoint.
 foreach {gate line} {fg2 vrst fg4 vrst fg6 vrst fg5 vnull} {
     set tag [string range $gate 2 end]
-    mos hv_pmos SG$tag $gate rst_fg_n mid$tag mid$tag 0.6u 1u 1 "gate side, 25 Mohm pair at ss_cold for the servo"
+    mos hv_pmos SG$tag $gate rst_fg_n mid$tag mid$tag 0.6u 1u 1 "gate side, narrow for a low leak"
     mos hv_pmos SL$tag mid$tag rst_line_n $line $line 0.6u 0.5u 1 "line side"
     mos hv_pmos SH$tag mid$tag hold_n $line $line 0.3u 1u 1 "holds the midpoint at the line"
 }
