@@ -9,8 +9,6 @@ oravel core static error: the translinear core alone, reset, then the origin and
 .param sweep={reset_end + 4*period}
 .csparam ib={ib}
 .csparam kgain={kgain}
-.csparam sweep={sweep}
-.csparam point={point}
 
 .include ../build/netlist/oravel_ref.spice
 

@@ -7,25 +7,23 @@ let worst = max(abs(error_max), abs(error_min))
 echo "error_pct_fs = $&worst"
 
 * SETTLED QUADRANT POINTS
-* Each read 1 us before the point ends: (+,+), (+,-), (-,+) and (-,-).
-let inputs = v(n4) + v(n6)
-let t_read = sweep + 2 * point - 1u
-meas tran product_pp find product at=$&t_read
-meas tran gate_pp find v(xdut.fg5) at=$&t_read
-meas tran inputs_pp find inputs at=$&t_read
-let t_read = sweep + 3 * point - 1u
-meas tran product_pm find product at=$&t_read
-let t_read = sweep + 4 * point - 1u
-meas tran product_mp find product at=$&t_read
-let t_read = sweep + 5 * point - 1u
-meas tran product_mm find product at=$&t_read
-meas tran gate_mm find v(xdut.fg5) at=$&t_read
-meas tran inputs_mm find inputs at=$&t_read
+* Each read where its settled window ends: (+,+), (+,-), (-,+) and (-,-) are windows 2 to 5.
+meas tran product_pp find product when v(settled)=0.5 fall=2
+meas tran product_pm find product when v(settled)=0.5 fall=3
+meas tran product_mp find product when v(settled)=0.5 fall=4
+meas tran product_mm find product when v(settled)=0.5 fall=5
 
-* GAIN AND WEIGHT
-* The signs of the four points cancel every term but x*y. The weight is fg5's move over the
-* sum of its two inputs' moves, from (-,-) to (+,+).
+* GAIN
+* The signs of the four points cancel every term but the one in x*y.
 let gain = 100 * ((product_pp - product_pm - product_mp + product_mm) / (4 * fs) - 1)
 echo "gain_pct = $&gain"
+
+* WEIGHT
+* fg5's move over the sum of its two inputs' moves, from (-,-) to (+,+).
+let inputs = v(n4) + v(n6)
+meas tran gate_pp find v(xdut.fg5) when v(settled)=0.5 fall=2
+meas tran inputs_pp find inputs when v(settled)=0.5 fall=2
+meas tran gate_mm find v(xdut.fg5) when v(settled)=0.5 fall=5
+meas tran inputs_mm find inputs when v(settled)=0.5 fall=5
 let weight = (gate_pp - gate_mm) / (inputs_pp - inputs_mm)
 echo "weight = $&weight"
