@@ -36,15 +36,25 @@ Floating-gate core
   2.2 to 289 nA at ss_cold) and the shields are replaced by the gates' own input lines (Drawn
   core, below). The core bench (``signoff sim signoff/oravel_core.toml core``, extracted) reads
   w = 0.365, 0.375 and 0.351 at tt, ss_cold and ff_hot, and core_static 2.15, 2.07 and 3.45% FS.
-  The whole circuit's THD at ss_cold went to 1.77%.
+  On the whole circuit at ss_cold THD is 1.77%, bw_high 40.93 kHz (bw_low 20.22 kHz) and the
+  static error 4.31% FS; function reads 2.26% FS at tt.
 - **Gain error at ff_hot after the weight change (finding 49).** The core bench's gain figure at
-  ff_hot was -2.95% before the change (vb on vclamp, typed replica) and is -2.05% after it.
+  ff_hot was -2.95% before the change (vb on vclamp, typed replica) and is -2.05% after it, with
+  the error mostly at (+0.9, +0.9) Ib (-3.45% FS there, -1.85 to +1.70% FS at the other points).
   Single-device runs of the 120u/0.75u device at ff_hot give the diodes' barrier lowering as
   0.0021 V of gate per volt of drain, so 2 sigma/w is 1.18% at w = 0.351 (1.65% at 0.252). The
-  device law with a fixed drain (M5 at 289 nA) is within 0.03% FS of the product at
-  (+0.9, +0.9) Ib there, so moderate inversion is not the rest. About 0.9 points stay without a
-  cause; the error sits mostly at (+0.9, +0.9) Ib (-3.3% FS there with the other points at
-  -1.3 to +2.3% FS).
+  rest was looked for in the same bench and device runs at ff_hot:
+
+  1. The device law with its drain held (M5 at 289 nA) puts the product within 0.03% FS of
+     ideal at (+0.9, +0.9) Ib, so moderate inversion is not the cause.
+  2. fg5's weight read piecewise is 0.3528 above the origin and 0.3511 below it, so the gates'
+     voltage-dependent capacitance moves the gain by about 0.1 point.
+  3. With both inputs held at the origin the product drifted 30 pA in 1.5 ms after the reset,
+     so the gates' leak at 70 C is not it either.
+
+  About 0.9 points stay without a found cause. The unequal couplings from gates to nodes that
+  are not their inputs (0.003 to 0.004 of weight each, up to 0.0007 apart) move fg5 by about
+  0.1 mV at the extreme points, a small part of it.
 
 Drawn core
 ----------
@@ -84,6 +94,11 @@ Drawn core
   5.4% FS. The bench holds them through 5 kohm, the regulated nodes' closed-loop level.
 - **Stale fault patch.** The diode fault patched schematic lines that the whole circuit no
   longer simulates. It now changes the layout's capacitor list and rebuilds the layout.
+- **Diode fault too weak after the redraw.** With C_GD at 10 fF, M4's diode input drawn as a
+  full Cin overweights n4 by 9 fF, and the function bench read 2.73% FS at tt against 2.26%
+  without the fault, so the planted fault was no longer caught. The fault now also ties M4's cell
+  to vdd onto n4 (17 fF in all), and the function bench reads 5.78% FS at tt. The core bench
+  reads 2.76% and 7.75% FS for the two at tt.
 - **THD on the extracted core.** With the same receivers the THD at ss_cold was 1.94% with the
   schematic core and 2.43% with the extracted one. Scaling the gates' wiring to the supplies to
   30% on a copy of the extracted netlist gave 1.87% against 2.07%, so the shields' load on the
