@@ -78,6 +78,8 @@ xdut vdd 0 vdd vclamp vrst vrst n2 n4 n6 nodea nodeb clamp rst_fg_n rst_line_n h
 .control
 save i(vsa) i(vsb) v(s1) v(s2) v(settled) v(n4) v(n6) v(xdut.fg5)
 tran 1u 2.62m uic
+let gate = v(xdut.fg5)
+let inputs = v(n4) + v(n6)
 .include measure/core.spice
 .endc
 .end

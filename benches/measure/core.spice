@@ -19,11 +19,11 @@ let gain = 100 * ((product_pp - product_pm - product_mp + product_mm) / (4 * fs)
 echo "gain_pct = $&gain"
 
 * WEIGHT
-* fg5's move over the sum of its two inputs' moves, from (-,-) to (+,+).
-let inputs = v(n4) + v(n6)
-meas tran gate_pp find v(xdut.fg5) when v(settled)=0.5 fall=2
+* The gate's move over the sum of its two inputs' moves, from (-,-) to (+,+). The including deck
+* names the vectors gate and inputs.
+meas tran gate_pp find gate when v(settled)=0.5 fall=2
 meas tran inputs_pp find inputs when v(settled)=0.5 fall=2
-meas tran gate_mm find v(xdut.fg5) when v(settled)=0.5 fall=5
+meas tran gate_mm find gate when v(settled)=0.5 fall=5
 meas tran inputs_mm find inputs when v(settled)=0.5 fall=5
 let weight = (gate_pp - gate_mm) / (inputs_pp - inputs_mm)
 echo "weight = $&weight"
