@@ -30,6 +30,32 @@ Floating-gate core
   crossover. The pair is 0.6u/1u and 0.6u/0.5u and the hold capacitor 15 pF. The servo's margin
   at tt went from 50.8 to 66 deg.
 
+- **Input weight 0.252.** The drawn core's gates had w = 0.252 (C_T 1414 fF at fg4, ss_cold,
+  211 fF of it vdd shields), and the M4 diode node's pole at the trough set THD at ss_cold to
+  2.62% and bw_high to 35.8 kHz. The devices are now 120u/0.75u (W/L 160, 36 mV per e-fold from
+  2.2 to 289 nA at ss_cold) and the shields are replaced by the gates' own input lines (Drawn
+  core, below). The core bench (``signoff sim signoff/oravel_core.toml core``, extracted) reads
+  w = 0.365, 0.375 and 0.351 at tt, ss_cold and ff_hot, and core_static 2.15, 2.07 and 3.45% FS.
+  On the whole circuit at ss_cold THD is 1.77%, bw_high 40.93 kHz (bw_low 20.22 kHz) and the
+  static error 4.31% FS; function reads 2.26% FS at tt.
+- **Gain error at ff_hot after the weight change (finding 49).** The core bench's gain figure at
+  ff_hot was -2.95% before the change (vb on vclamp, typed replica) and is -2.05% after it, with
+  the error mostly at (+0.9, +0.9) Ib (-3.45% FS there, -1.85 to +1.70% FS at the other points).
+  Single-device runs of the 120u/0.75u device at ff_hot give the diodes' barrier lowering as
+  0.0021 V of gate per volt of drain, so 2 sigma/w is 1.18% at w = 0.351 (1.65% at 0.252). The
+  rest was looked for in the same bench and device runs at ff_hot:
+
+  1. The device law with its drain held (M5 at 289 nA) puts the product within 0.03% FS of
+     ideal at (+0.9, +0.9) Ib, so moderate inversion is not the cause.
+  2. fg5's weight read piecewise is 0.3528 above the origin and 0.3511 below it, so the gates'
+     voltage-dependent capacitance moves the gain by about 0.1 point.
+  3. With both inputs held at the origin the product drifted 30 pA in 1.5 ms after the reset,
+     so the gates' leak at 70 C is not it either.
+
+  About 0.9 points stay without a found cause. The unequal couplings from gates to nodes that
+  are not their inputs (0.003 to 0.004 of weight each, up to 0.0007 apart) move fg5 by about
+  0.1 mV at the extreme points, a small part of it.
+
 Drawn core
 ----------
 
@@ -48,11 +74,31 @@ Drawn core
   19.3 fF (overlap plus 6.9 fF of drain wiring) gives 2.8% FS. The schematic core keeps the
   kit's pre-layout overlap, so it no longer balances its diode inputs, and only the extracted
   core is simulated in the whole-circuit rows.
+- **Shields on the gate lines.** Each gate's two vdd shields took 211 fF of the 1414 fF of C_T.
+  The trunks and the array's channel tracks are now ordered vb, fg2, n2, fg4, n4, fg5, n6, fg6,
+  vdd, so every gate line runs between the lines of its own two inputs (vb and vdd are one node
+  at the top level), and every track and bus runs the full length. Each gate couples 81 to 85 fF
+  to each of its inputs, which adds to both alike, and 29 fF to vdd. Couplings to nodes that are
+  not inputs stay under 4 fF.
+- **C_GD of the redrawn device.** The kit's model of the 120u/0.75u device as extracted
+  (pre_layout=0, 80 nA) has 6.2 fF of gate-drain overlap at tt (5.9 at ss, 6.4 at ff), and the
+  extraction adds 3.9 to 4.1 fF between each diode's drain and its gate beyond its other input,
+  so C_GD is 10.2 fF. With the part-unit at Cin - C_GD and the vdd unit at C_GD, a small-step
+  weight deck (n2, n4 and n6 stepped by 20 mV after the reset, gates read) found fg4's n4 input
+  0.23 to 0.26% light and fg5's weights 0.2 to 0.35% above the diode gates', because each diode
+  gate carries one more capacitor slot of wiring. The part-unit is 7.19u (78.7 fF) and the vdd
+  unit 2.18u (7.5 fF), which brings every input of every gate within 0.2% of the others at tt
+  and ss_cold.
 - **Nodes A and B behind the open-loop impedance.** In the core bench, with nodes A and B behind
   the common-gate device's 210 kohm, node B rose 50 mV at (+0.9, +0.9) Ib and the core read
   5.4% FS. The bench holds them through 5 kohm, the regulated nodes' closed-loop level.
 - **Stale fault patch.** The diode fault patched schematic lines that the whole circuit no
   longer simulates. It now changes the layout's capacitor list and rebuilds the layout.
+- **Diode fault too weak after the redraw.** With C_GD at 10 fF, M4's diode input drawn as a
+  full Cin overweights n4 by 9 fF, and the function bench read 2.73% FS at tt against 2.26%
+  without the fault, so the planted fault was no longer caught. The fault now also ties M4's cell
+  to vdd onto n4 (17 fF in all), and the function bench reads 5.78% FS at tt. The core bench
+  reads 2.76% and 7.75% FS for the two at tt.
 - **THD on the extracted core.** With the same receivers the THD at ss_cold was 1.94% with the
   schematic core and 2.43% with the extracted one. Scaling the gates' wiring to the supplies to
   30% on a copy of the extracted netlist gave 1.87% against 2.07%, so the shields' load on the

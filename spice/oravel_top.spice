@@ -28,7 +28,9 @@ vfeed_n4 n4 n4_feed 0
 vfeed_n6 n6 n6_feed 0
 
 * CORE
-xcore vdd vss vclamp vclamp vrst vnull n2 n4 n6 nodea nodeb clamp rst_fg_n rst_line_n hold_n
+* The bias devices' second inputs (vb) sit on vdd, so that after the reset the whole loop follows
+* the supply and only the copies' drains see a step.
+xcore vdd vss vdd vclamp vrst vnull n2 n4 n6 nodea nodeb clamp rst_fg_n rst_line_n hold_n
 + oravel_core
 
 * OUTPUT PATH
