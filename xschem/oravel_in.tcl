@@ -15,13 +15,14 @@ tgate SM pin vmid mute mute_n vdd vss
 
 # DENOMINATOR AND STANDING BIAS
 # A pden unit carries Iden/4. Four add Iden at x, and a standing Iden runs through the pin
-# device and the K mirror, so their nodes never fall below 1.1 Iden. Two pden units and the
-# trim's centre current make up the standing part. It comes back as K*Iden from pden units,
+# device and the K mirror, so their nodes never fall below 1.1 Iden. Four pden units make up
+# the standing part, two of them switched for the test current. It comes back as K*Iden from pden units,
 # thirty-two at the low range and eight at the high range. They return into the output, not
 # into the output cascode's source: there they would leave the cascode at a quarter of the
 # input cascode's density, and its source up to 70 mV above the level of d.
 mos lv_pmos MA addsw pden vdd vdd 8u 8u 4 "four pden units, add Iden"
 mos lv_pmos MS standing pden vdd vdd 4u 8u 2 "two pden units, standing bias"
+mos lv_pmos MSF x pden vdd vdd 4u 8u 2 "two pden units, standing bias, never switched"
 mos lv_pmos MAS x add_n addsw vdd 1u 0.5u 1 "add switch"
 mos lv_pmos MR out pden vdd vdd 16u 8u 8 "eight pden units, return the standing bias"
 mos lv_pmos MRL rlow pden vdd vdd 48u 8u 24 "24 pden units, return the standing bias at the low range"
@@ -45,33 +46,42 @@ mos hv_pmos STM1 standing test x vdd 1u 0.5u 1 "standing bias on while test is l
 mos hv_pmos STM2 standing chop_n x vdd 1u 0.5u 1 "or while chop is high"
 
 # TRIM
-# A thick-oxide nMOS pair compares the held trim gate with vrst and steers a tail of Iden, so
-# the trim follows range and divider mode. Side A is mirrored into x: Iden/2 at zero trim, and
-# +-Iden/2 at full steer, which is over five sigma of the channel's offset. A thin-oxide gate
-# leaks pA into the hold at ff_hot, and a pMOS pair would need its tail above vdd at vrst, so
-# the pair is nMOS and thick-oxide and its drains sit on a pMOS mirror. W/L 20 keeps the pair
-# in weak inversion: gm of side A is Iden/(4 n UT), about 70 nS at the low range.
-mos lv_pmos MTD trimbias pden vdd vdd 2u 8u 1 "pden unit, Iden/4 into the tail diode"
-# At ff_hot these units carry 3 to 5 nA against 1.2 nA of their own off current, so the tail
-# runs 1.44 to 1.59 times Iden there, by a different amount at each denominator. Thick-oxide
-# units stopped the function bench at ff_hot with "timestep too small" after power-down, and
-# 1u/40u units left a settling tail of 4.4 mV on vout from 5 to 20 ms after ready at ss, 70 C
-# (drift 2.16% FS), so the units stay at 1u/10u.
-mos lv_nmos MTND trimbias trimbias vss vss 1u 10u 1 "tail diode"
-mos lv_nmos MTT trimtail trimbias vss vss 4u 10u 4 "four tail units give Iden"
-mos hv_nmos MTA trimmirror trim trimtail vss 20u 1u 1 "trim side, weak inversion"
-mos hv_nmos MTB vdd vrst trimtail vss 20u 1u 1 "reference side at vrst"
-mos lv_pmos MTM trimmirror trimmirror vdd vdd 2u 8u 1 "mirror diode, long for ff_hot"
-mos lv_pmos MTO x trimmirror vdd vdd 2u 8u 1 "mirror output into x"
+# A thick-oxide nMOS pair compares the held trim gate with vrst and steers a tail scaled from
+# pden, so the trim follows range and divider mode. Side A is mirrored into x and side B is
+# mirrored twice to sink from x, so the trim puts nothing into x at zero trim whatever the tail
+# carries. The tail follows vrst, and so vdd, and a trim whose centre current was Iden/2 moved
+# each channel's offset after a supply step.
+# A thin-oxide gate leaks pA into the hold at ff_hot, and a pMOS pair would need its tail above
+# vdd at vrst, so the pair is nMOS and thick-oxide. Every other trim device is thick-oxide too,
+# because thin-oxide tail units carried only 3 to 5 times their own off current at ff_hot.
+# Both pair drains sit on pMOS diodes. At ff_hot the tail node rises to 0.63 V with vrst, so a
+# drain at x (vmid) had no headroom there.
+# The tail is 9/16 of Iden, so the steer still reaches +-50% of Ib at ss_cold and the high
+# range, where the tail node sits near 4 UT. The pair is wide (W/L 240) to keep that node as high
+# as vrst allows, because the tail's current follows its drain voltage below 4 UT.
+mos lv_pmos MTD trimbias pden vdd vdd 1u 8u 1 "half a pden unit, Iden/8 into the tail diode"
+mos hv_nmos MTND trimbias trimbias vss vss 2u 4u 2 "tail diode, two units"
+mos hv_nmos MTT trimtail trimbias vss vss 9u 4u 9 "nine tail units, 9/16 of Iden"
+mos hv_nmos MTA trimmirror trim trimtail vss 120u 0.5u 8 "trim side, W/L 240"
+mos hv_nmos MTB refmirror vrst trimtail vss 120u 0.5u 8 "reference side at vrst"
+mos hv_pmos MTM trimmirror trimmirror vdd vdd 4u 4u 4 "side A diode, four units"
+mos hv_pmos MTO x trimmirror vdd vdd 4u 4u 4 "side A into x, four units"
+mos hv_pmos MTN refmirror refmirror vdd vdd 4u 4u 4 "side B diode, four units"
+mos hv_pmos MTNO trimsink refmirror vdd vdd 1u 4u 1 "side B at a quarter, to save supply current"
+mos hv_nmos MTK trimsink trimsink vss vss 1u 4u 1 "sink diode, one unit"
+mos hv_nmos MTKO x trimsink vss vss 4u 4u 4 "side B out of x, four units"
 
 # TRIM HOLD
 # The hold sits between the trim gate and vrst, so vrst moves the pair's two gates together.
 # It is 10.6 pF typical and 9.5 pF at the cap corner, so 1.5 fA of leak moves the trim by
 # under 0.02% FS in 100 ms. The gate is zeroed at every FG reset through a pair as the core's
-# gates are, whose midpoint is held at vrst once open.
+# gates are, whose midpoint is held at vrst once open. At the core's width the pair has about
+# 42 Mohm at ss_cold, which left 11% of the old trim after the 0.98 ms reset, so it is four
+# times as wide: 14 Mohm and 0.15 ms there, and 7 fA of leak at ff_hot, 70 C with 20 mV of
+# trim on the hold.
 mim CT trim vrst 84u 84u "10.6 pF hold, at least 9.4 pF at every corner"
-mos hv_pmos SGT trim rst_fg_n trimmid trimmid 0.6u 1u 1 "gate side, as the core's reset pair"
-mos hv_pmos SLT trimmid rst_line_n vrst vrst 0.6u 0.5u 1 "line side"
+mos hv_pmos SGT trim rst_fg_n trimmid trimmid 2.4u 1u 1 "gate side, four times the core's"
+mos hv_pmos SLT trimmid rst_line_n vrst vrst 2.4u 0.5u 1 "line side, as SGT"
 mos hv_pmos SHT trimmid hold_n vrst vrst 0.3u 1u 1 "holds the midpoint at vrst"
 
 # K MIRROR
@@ -83,15 +93,15 @@ mos hv_pmos SHT trimmid hold_n vrst vrst 0.3u 1u 1 "holds the midpoint at vrst"
 # do not load d, whose pole at the trough of the signal sets much of the THD.
 inverter XIR range range_n vdd vss
 inverter XIC copy_en copy_en_n vdd vss
-k_mirror 2u 20u "input unit, 40 um2, W/L 0.1 keeps d above 0.12 V at ff_hot"
+k_mirror 1.6u 25u "input unit, 40 um2, W/L 0.064 keeps d above 4 UT at ff_hot"
 
 # DIVIDER COPY
 # The copy has as many units as the input side, so it carries Id plus the standing bias in
 # either range. Four pden units beside it return that bias, so the pden diode carries exactly Id.
 mos hv_nmos SGC d copy_en dcopy vss 0.3u 1u 1 "gate switch"
 mos hv_nmos SGCO dcopy copy_en_n vss vss 0.3u 1u 1 "holds the copy off"
-mos lv_nmos MCP1 copycascode dcopy vss vss 2u 20u 1 "copy unit"
-mos lv_nmos MCPH copycascode dhigh vss vss 6u 20u 3 "three copy units, high range"
+mos lv_nmos MCP1 copycascode dcopy vss vss 1.6u 25u 1 "copy unit"
+mos lv_nmos MCPH copycascode dhigh vss vss 4.8u 25u 3 "three copy units, high range"
 mos lv_nmos MKC copysw top copycascode vss 10u 0.5u 1 "copy cascode, matches MKI"
 mos hv_nmos MCS copy copy_en copysw vss 1u 0.5u 1 "copy switch"
 mos lv_pmos MCR copyret pden vdd vdd 8u 8u 4 "four pden units, return the copy's standing bias"

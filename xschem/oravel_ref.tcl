@@ -113,22 +113,19 @@ mos hv_nmos MDO2 pden_gate en_bar vss vss 0.5u 1u 1 "feed off while en is low, s
 mos lv_pmos MPD pden pden vdd vdd 8u 8u 4 "four pden diode units, shared geometry"
 
 # VRST
-mos hv_pmos MR vrst vrst vdd vdd 40u 0.75u 4 "1/6 of the 240u core device, so I0 gives its 60 nA density"
+mos hv_pmos MR vrst vrst vdd vdd 15u 0.75u 1 "1/8 of the 120u core device, so I0 gives its 80 nA density"
 mos lv_nmos MRF vrst_low nbias bias_source vss 1u 10u 1 "1 unit, I0"
 mos lv_nmos MRC vrst ncascode vrst_low vss 1u 10u 1 "cascode, holds MRF at the nbias drain voltage"
 
 # VMID DIVIDER
-# Two equal long diodes in series, each in its own well, split vdd exactly by symmetry. Four
-# 200u devices in series per diode keep the current near 1.5 nA at tt.
+# Two equal long diodes in series, each in its own well, split vdd exactly by symmetry. An
+# 800u gate keeps the current near 1.5 nA at tt.
+# Each diode is one device. As four 200u devices in series, the nodes between them carried
+# only the devices' own charge, and when en switched the stack's ends at ff_hot the model
+# drove them to -2 V and the simulation stopped with "timestep too small".
 mos lv_pmos MVE1 mid_top en_bar vdd vdd 0.5u 1u 1 "divider enable, small at 1.5 nA"
-foreach {half upper lower} {A mid_top mid_tap B mid_tap mid_bottom} {
-    set source $upper
-    for {set i 1} {$i <= 4} {incr i} {
-        set drain [expr {$i == 4 ? $lower : "mid_${half}$i"}]
-        mos lv_pmos MV$half$i $drain $lower $source $upper 0.3u 200u 1 "long for a 1 nA divider, 240 um2 per diode"
-        set source $drain
-    }
-}
+mos lv_pmos MVA mid_tap mid_tap mid_top mid_top 0.3u 800u 1 "long for a 1 nA divider, 240 um2"
+mos lv_pmos MVB mid_bottom mid_bottom mid_tap mid_tap 0.3u 800u 1 "as MVA"
 mos hv_nmos MVE2 mid_bottom en vss vss 0.5u 1u 1 "divider enable, thick oxide for low leak"
 
 # VCLAMP DIVIDER

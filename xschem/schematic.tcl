@@ -186,6 +186,10 @@ proc drain_regulation {prefix sense out {units "output units'"}} {
 # by a drain regulation (prefix G) under a short output cascode: a diode-biased cascode left
 # them 50 to 70 mV above d at every corner, because the output cascode works at a much larger
 # drain voltage than the diode, and the units carried 2.5 to 3.8% more than the input unit.
+# The output cascode falls under the leakage rule too. At 40u/0.25u it carried 452 nA at ff_hot
+# with its gate at its source, against 88 nA at the trough, so the regulation could not hold
+# the units' drains at d there. At 3u/2u it carries over 15 times its own off current at the
+# trough, and its gate stays within the regulation's reach at ss_cold.
 # The input units may be given their own width (input_w), which sets K away from 8 or 2.
 proc k_mirror {w l input_note {input_w ""}} {
     if {$input_w eq ""} { set input_w $w }
@@ -199,7 +203,6 @@ proc k_mirror {w l input_note {input_w ""}} {
         mos hv_nmos MIS$i d range dhighdrain$i vss 1u 0.5u 1 "drain switch"
     }
     mos lv_nmos MO cascode d vss vss [units 8 $w] $l 8 "eight output units, one finger each"
-    mos lv_nmos MKO out regulated cascode vss 40u 0.25u 1 \
-        "output cascode, short for a small gate under regulation"
+    mos lv_nmos MKO out regulated cascode vss 3u 2u 1 "output cascode, 6 um2 gate, W/L 1.5 for ff_hot"
     drain_regulation G cascode regulated
 }
