@@ -138,6 +138,46 @@ Receiver
   thin-oxide mirror diode sat at 19 mV, out of saturation, while its copy sat at 0.33 V, so the
   pair settled 1.4 nA against 3.7 nA and x sat 34 mV under vmid. With thick-oxide loads the pair
   balances and x sits within 0.1 mV of vmid at ff_hot.
+- **Output cascode leaking at ff_hot (finding 33).** The thin-oxide output cascode (MKO,
+  40u/0.25u) carried 452 nA at ff_hot with its gate at its source, against 88 nA at the trough,
+  so the drain regulation could not hold the output units' drains at d there. It is now 3u/2u,
+  which carries 5.6 nA under the same bias and about 16 times less than the trough. Its gate sits
+  at 0.43 to 0.49 V at ss_cold, within the regulation's reach, and the units' drains stay 3 to
+  8 mV under d at every corner (``signoff sim benches/blocks/receivers.toml in_dc``).
+- **d under 4 UT at ff_hot.** In the same block bench at ff_hot the 2u/20u units put d at
+  111 mV at the trough (3.7 UT). Units of the same area at 1.6u/25u put it at 125 mV (4.2 UT),
+  and at 196 to 228 mV at ss_cold, so the pin device keeps its headroom.
+- **Trim tail (findings 42 and 47).** The trim's tail of four 1u/10u thin-oxide units carried
+  1.44 to 1.59 times Iden at ff_hot, its node fell to 31 mV at ss_cold and the high range, and
+  side A put Iden/2 into x at zero trim, so a supply step moved each channel's offset. The trim
+  is now a differential output that is zero at zero trim, with a thick-oxide tail of 9/16 Iden
+  and a W/L 240 pair. A first version sank side B straight from x. At ff_hot the tail node
+  rises with vrst to 0.63 V, 30 mV under x, and the trim put 3.1 nA into x at zero trim
+  (in_dc at ff_hot), so side B now sits on its own diode and is mirrored twice.
+- **Trim hold not zeroed at ss_cold (finding 41).** At the core's width the trim's reset pair
+  has about 42 Mohm at ss_cold with vrst at 0.56 V, 0.45 ms on the 10.6 pF hold, which leaves
+  11% of the old trim after the 0.98 ms reset. At four times the width it has 14 Mohm (0.15 ms)
+  and leaks 7 fA at ff_hot, 70 C with 20 mV on the hold, about 0.1% FS in 100 ms.
+
+Reference
+---------
+
+- **vmid's wake from power-down at ff_hot (finding 37).** A copy of the crossing run at ff,
+  70 C and passives at wcs (``signoff sim signoff/crossings.toml function --corner
+  ff_hot_passives_wcs``, run at 1.2 V with the vmid nodes saved) stopped with "timestep too
+  small" at vmid 59 us after pd fell, at the instant en rose. The vmid divider's diodes were
+  four 0.3u/200u devices in series each, and the nodes between them floated on the devices'
+  own charge. In power-down they drifted up with leakage (the bottom node to 0.46 V), and when
+  en snapped the stack's ends back, mid_b1 fell 0.5 V in nanoseconds. The class-AB follower's
+  gates stayed parked and its currents were quiet. In a block bench of the reference with one
+  receiver (``ref_wake``) the same nodes went to -2 V at power-up and stopped the run. Each
+  diode is now one 0.3u/800u device, which leaves vmid within 0.1 mV of where it was. The same
+  copy of the run then passed the wake, and the crossing run read 6.27% FS.
+- **vrst replica at the core's density (finding 34).** The replica was 40u/0.75u, sized for the
+  240u devices at 60 nA. It is 15u/0.75u at I0, the density of the 120u/0.75u devices at 80 nA,
+  and vrst reads 0.560 V at ss_cold, 0.767 V at tt and 0.993 V at ff_hot (in_dc block bench).
+  Until the core is redrawn the replica runs at twice the present devices' density, and
+  function at ff_hot reads 6.50% FS against 2.64% FS with the redrawn core.
 
 Subtractor
 ----------
