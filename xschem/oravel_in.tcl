@@ -57,13 +57,15 @@ mos hv_pmos STM2 standing chop_n x vdd 1u 0.5u 1 "or while chop is high"
 # Both pair drains sit on pMOS diodes. At ff_hot the tail node rises to 0.63 V with vrst, so a
 # drain at x (vmid) had no headroom there.
 # The tail is 9/16 of Iden, so the steer still reaches +-50% of Ib at ss_cold and the high
-# range, where the tail node sits near 4 UT. The pair is wide (W/L 240) to keep that node as high
-# as vrst allows, because the tail's current follows its drain voltage below 4 UT.
+# range, where the tail node sits near 3 UT. The pair's W/L sets that node, but its gate is also
+# the trim gate's capacitance to vss, which divides a supply step against the hold. At W/L 240
+# (60 um2) a step from 1.08 to 1.32 V after reset moved each trim's output by 0.12 nA at
+# ss_cold, so the pair is W/L 120 at the shortest length.
 mos lv_pmos MTD trimbias pden vdd vdd 1u 8u 1 "half a pden unit, Iden/8 into the tail diode"
 mos hv_nmos MTND trimbias trimbias vss vss 2u 4u 2 "tail diode, two units"
 mos hv_nmos MTT trimtail trimbias vss vss 9u 4u 9 "nine tail units, 9/16 of Iden"
-mos hv_nmos MTA trimmirror trim trimtail vss 120u 0.5u 8 "trim side, W/L 240"
-mos hv_nmos MTB refmirror vrst trimtail vss 120u 0.5u 8 "reference side at vrst"
+mos hv_nmos MTA trimmirror trim trimtail vss 54u 0.45u 6 "trim side, W/L 120, 24 um2 gate"
+mos hv_nmos MTB refmirror vrst trimtail vss 54u 0.45u 6 "reference side at vrst"
 mos hv_pmos MTM trimmirror trimmirror vdd vdd 4u 4u 4 "side A diode, four units"
 mos hv_pmos MTO x trimmirror vdd vdd 4u 4u 4 "side A into x, four units"
 mos hv_pmos MTN refmirror refmirror vdd vdd 4u 4u 4 "side B diode, four units"

@@ -29,7 +29,7 @@ xin vdd 0 vmid pin out pden pden pbias range 0 vdd 0 0 0 trim vrst vdd vdd 0 ora
 
 .control
 save v(vdd) v(vmid) v(vrst) v(xin.d) v(xin.cascode) v(xin.regulated) v(xin.x) v(xin.trimtail)
-+ i(vib) i(vout)
++ i(vib) i(vout) @n.xin.xmto.nsg13_hv_pmos[ids] @n.xin.xmtko.nsg13_hv_nmos[ids]
 tran 2u 6.8m uic
 let ib = abs(i(vib))
 let ratio = abs(i(vout)) / (k_ideal * ib)
@@ -47,6 +47,8 @@ meas tran at_ratio_peak find ratio at=1.4m
 meas tran at_pin_peak find pin_offset at=1.4m
 meas tran at_tail find v(xin.trimtail) at=1.6m
 meas tran at_origin find ratio at=1.6m
+let trim_net = (@n.xin.xmto.nsg13_hv_pmos[ids] - @n.xin.xmtko.nsg13_hv_nmos[ids]) * 1e9
+meas tran at_trim_zero find trim_net at=1.6m
 meas tran at_up find ratio at=3.4m
 meas tran at_down find ratio at=6.8m
 let d_trough = at_d_trough * 1000
@@ -71,6 +73,7 @@ echo "slope = $&slope"
 echo "pin_peak_mv = $&at_pin_peak"
 echo "trim_tail_mv = $&tail"
 echo "out_origin_kib = $&at_origin"
+echo "trim_zero_na = $&at_trim_zero"
 echo "trim_up_pct_ib = $&trim_up"
 echo "trim_down_pct_ib = $&trim_down"
 .endc

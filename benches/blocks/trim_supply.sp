@@ -26,14 +26,14 @@ let t_step = t_start + 0.2m
 let t_end = t_step + 1m
 let t_read = t_end + 0.8m
 alter @vsupply[pwl] = [ 0 0 10u $&v_reset $&t_step $&v_reset $&t_end $&v_run ]
-save v(vdd) v(vout) v(vmid) v(vrst) v(trim_x) v(trim_y) v(ready)
+save v(vdd) v(vout) v(vmid) v(xdut.vrst) v(xdut.trim_x) v(xdut.trim_y) v(ready) i(vib)
 + @n.xdut.xin1.xmto.nsg13_hv_pmos[ids] @n.xdut.xin1.xmtko.nsg13_hv_nmos[ids]
 + @n.xdut.xin2.xmto.nsg13_hv_pmos[ids] @n.xdut.xin2.xmtko.nsg13_hv_nmos[ids]
 tran 2u $&t_read uic
 let trim_x_na = (@n.xdut.xin1.xmto.nsg13_hv_pmos[ids] - @n.xdut.xin1.xmtko.nsg13_hv_nmos[ids]) * 1e9
 let trim_y_na = (@n.xdut.xin2.xmto.nsg13_hv_pmos[ids] - @n.xdut.xin2.xmtko.nsg13_hv_nmos[ids]) * 1e9
-let held_x = (v(trim_x) - v(vrst)) * 1000
-let held_y = (v(trim_y) - v(vrst)) * 1000
+let held_x = (v(xdut.trim_x) - v(xdut.vrst)) * 1000
+let held_y = (v(xdut.trim_y) - v(xdut.vrst)) * 1000
 let out_mv = (v(vout) - v(vmid)) * 1000
 let t_before = t_step - 10u
 meas tran x_before find trim_x_na at=$&t_before
