@@ -108,11 +108,14 @@ mos lv_nmos MKC copysw top copycascode vss 10u 0.5u 1 "copy cascode, matches MKI
 mos hv_nmos MCS copy copy_en copysw vss 1u 0.5u 1 "copy switch"
 mos lv_pmos MCR copyret pden vdd vdd 8u 8u 4 "four pden units, return the copy's standing bias"
 mos hv_pmos MCRS copy copy_en_n copyret vdd 1u 0.5u 1 "copy return switch, thick oxide, 161 pA off at ff_hot as thin"
+
 # WIRE LOADS
 mim CWX x vss 2u 2u "wire load, estimated"
 mim CWP pin vss 3u 3u "wire load, estimated, pad line"
 mim CWD d vss 4u 4u "wire load, estimated, K mirror gate line"
 mim CWO out vss 5u 5u "wire load, estimated, line to the core"
-mim CWT trim vss 3u 3u "wire load, estimated, line from the servo"
+# The trim line runs between vrst guards, because its capacitance to vss would divide a supply
+# step against the hold, vrst following vdd.
+mim CWT trim vrst 3u 3u "wire load, estimated, line from the servo between vrst guards"
 mim CWG gate vss 2u 2u "wire load, estimated"
 done
