@@ -1,397 +1,285 @@
 oravel stability: phase margin of every feedback loop, both ranges, at both ends of its current
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../build/netlist/oravel_ref.spice
-.include ../build/netlist/oravel_in.spice
-.include ../build/netlist/oravel_sub.spice
-.include ../build/netlist/oravel_tia.spice
-.include ../build/netlist/oravel_servo.spice
-.include ../build/netlist/oravel_core.spice
+
+.include harness.spice
 
 .param vdd=1.2
-.options method=gear reltol=1e-4
+.param clk_pulses=1000000
 
-* The deck is simulated in five parts, one group of blocks at a time, chosen by part. Gmin
-* stepping fails on all of them together at some corners, while each group converges alone.
-.param part=1
+* READ TIMES
+* The low range runs in divider mode with iden at Ib, which biases every block as multiplier mode
+* does, so that the denominator receiver's own loops can also be read at 0.6 Ib. The high range
+* runs in multiplier mode after a restart. The servo's loops are read late in each null, the
+* trim nulls in the integrating cycle of the last chop period. Counts are clock cycles: the
+* restart's M5 null starts 3.5 cycles after the switch of range and div.
+.param read_m5_low={51*period}
+.param read_y_low={86.7*period}
+.param read_x_low={119.7*period}
+.param read_pp_low={t_start+0.1m}
+.param read_nn_low={t_start+0.2m}
+.param read_np_low={t_start+0.3m}
+.param read_den_low={t_start+0.4m}
+.param t_switch={144.5*period}
+.param read_m5_high={t_switch+34.5*period}
+.param read_y_high={t_switch+70.2*period}
+.param read_x_high={t_switch+103.2*period}
+.param t_high={t_switch+110*period}
+.param read_pp_high={t_high+0.1m}
+.param read_nn_high={t_high+0.2m}
+.param read_np_high={t_high+0.3m}
+.csparam read_m5_low={read_m5_low}
+.csparam read_y_low={read_y_low}
+.csparam read_x_low={read_x_low}
+.csparam read_pp_low={read_pp_low}
+.csparam read_nn_low={read_nn_low}
+.csparam read_np_low={read_np_low}
+.csparam read_den_low={read_den_low}
+.csparam read_m5_high={read_m5_high}
+.csparam read_y_high={read_y_high}
+.csparam read_x_high={read_x_high}
+.csparam read_pp_high={read_pp_high}
+.csparam read_nn_high={read_nn_high}
+.csparam read_np_high={read_np_high}
+.csparam supply={vdd}
 
-* SUPPLIES
-* mid_drive carries the test signal into the non-inverting input of each loop amplifier. Every
-* source, load and node that must stay still returns to mid_quiet.
-vsupply vdd 0 {vdd}
-vmid_drive mid_drive 0 {vdd/2} ac 1
-vmid_quiet mid_quiet 0 {vdd/2}
+* PINS
+vclkon clk_on 0 1
+vpd pd_s 0 0
+vrange range_s 0 pwl(0 0 {t_switch} 0 {t_switch+5n} {vdd})
+vdiv div_s 0 pwl(0 {vdd} {t_switch} {vdd} {t_switch+5n} 0)
 
-* REFERENCE STAND-IN
-* The bench cells take their bias lines through ideal buffers from these diodes. A 10 nA diode
-* inside a high-gain loop keeps Newton from converging at the operating point.
-xnunit nunit nunit 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
-inunit vdd nunit 10n
-xpunit punit punit vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=1
-ipunit punit 0 10n
-xpden_low1 pden_low pden_low vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1
-xpden_low2 pden_low pden_low vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1
-xpden_low3 pden_low pden_low vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1
-xpden_low4 pden_low pden_low vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1
-ipden_low pden_low 0 10n
-xpden_high1 pden_high pden_high vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1
-xpden_high2 pden_high pden_high vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1
-xpden_high3 pden_high pden_high vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1
-xpden_high4 pden_high pden_high vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1
-ipden_high pden_high 0 40n
+* INPUT LEVELS
+* Points (+0.9, +0.9), (-0.9, -0.9) and (-0.9, +0.9) Ib in each range, then at the low range
+* iden at 0.6 Ib with both inputs at -0.9 of it.
+vs1 s1 0 pwl(0 0 {t_start} 0 {t_start+10u} 0.9 {t_start+0.1m} 0.9 {t_start+0.11m} -0.9
++ {t_start+0.3m} -0.9 {t_start+0.31m} -0.54 {t_switch} -0.54 {t_switch+10u} 0
++ {t_high} 0 {t_high+10u} 0.9 {t_high+0.1m} 0.9 {t_high+0.11m} -0.9)
+vs2 s2 0 pwl(0 0 {t_start} 0 {t_start+10u} 0.9 {t_start+0.1m} 0.9 {t_start+0.11m} -0.9
++ {t_start+0.2m} -0.9 {t_start+0.21m} 0.9 {t_start+0.3m} 0.9 {t_start+0.31m} -0.54
++ {t_switch} -0.54 {t_switch+10u} 0
++ {t_high} 0 {t_high+10u} 0.9 {t_high+0.1m} 0.9 {t_high+0.11m} -0.9
++ {t_high+0.2m} -0.9 {t_high+0.21m} 0.9)
+vs3 s3 0 pwl(0 1 {t_start+0.3m} 1 {t_start+0.31m} 0.6 {t_switch} 0.6 {t_switch+10u} 0)
 
-* diode-connected core device at K*Ib, the gate line of the copies M3 and M7
-xcopy_diode copy_line copy_line vdd vdd sg13_hv_pmos w=240u l=0.75u ng=16 m=1
-icopy_diode copy_line 0 60n
-
-* BENCH CELLS
-.subckt tia_bench vdd vmid quiet range nunit punit copy_line inn vout
-enbias nbias 0 nunit 0 1
-epbias pbias 0 punit 0 1
-ecopies copies 0 copy_line 0 1
-xtia vdd 0 vdd range nbias pbias vmid inn vout oravel_tia
-cout vout 0 2p
-xservo_input quiet vout quiet 0 sg13_lv_nmos w=8u l=16u ng=1 m=1
-
-* node A: wiring, M3 and M7, the subtractor output
-cnodea inn 0 1p
-xm3 inn copies vdd vdd sg13_hv_pmos w=240u l=0.75u ng=16 m=1
-xm7 inn copies vdd vdd sg13_hv_pmos w=240u l=0.75u ng=16 m=1
-xsub vdd 0 quiet pbias nodeb inn oravel_sub
-inodeb vdd nodeb 120n
-cnodeb nodeb 0 0.25p
-.ends
-
-.subckt receiver_bench vdd vmid quiet range punit pden_unit pin
-epbias pbias 0 punit 0 1
-epden pden 0 pden_unit 0 1
-xin vdd 0 vmid pin out pden pden pbias range 0 vdd 0 0 0 trim rst 0 0 vdd oravel_in
-* vrst replica, which the trim's reset pair passes to the trim gate
-xrst rst rst vdd vdd sg13_hv_pmos w=40u l=0.75u ng=4 m=1
-irst rst 0 10n
-rsource pin quiet 200meg
-csource pin quiet 1p
-xdiode out out vdd vdd sg13_hv_pmos w=240u l=0.75u ng=16 m=1
-.ends
-
-.subckt nodeb_bench vdd vmid quiet punit nodeb
-epbias pbias 0 punit 0 1
-xsub vdd 0 vmid pbias nodeb quiet oravel_sub
-cdrains nodeb 0 0.25p
-.ends
-
-* The load currents are those of the reference's own bench: 150 nA on vmid and 100 nA on
-* vclamp, the latter spread over the three clamped diode nodes.
-.subckt reference_bench vdd quiet vmid vclamp mid_load=0 clamp_load=0
-xref vdd 0 vdd 0 0 vmid vclamp rst nbias pbias pden quiet oravel_ref
-cmid vmid 0 10p
-imid vmid 0 {mid_load}
-cvb vclamp 0 0.5p
-xclamp2 diode2 vdd vclamp 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-xclamp4 diode4 vdd vclamp 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-xclamp6 diode6 vdd vclamp 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-cdiode2 diode2 0 1p
-cdiode4 diode4 0 1p
-cdiode6 diode6 0 1p
-idiode2 diode2 0 {clamp_load/3}
-idiode4 diode4 0 {clamp_load/3}
-idiode6 diode6 0 {clamp_load/3}
-.ends
-
-* During null every reset pair of the core is closed, so no gate floats and the core can be
-* simulated as it is: fg5 follows the servo output, the other gates follow vrst. Mute and clamp
-* hold the diode nodes at vclamp. The servo alone takes its vmid input from servo_mid.
-.subckt servo_bench vdd quiet range nunit punit servo_mid vout
-enbias nbias 0 nunit 0 1
-epbias pbias 0 punit 0 1
-xtia vdd 0 vdd range nbias pbias quiet nodea vout oravel_tia
-cout vout 0 2p
-cnodea nodea 0 1p
-xsub vdd 0 quiet pbias nodeb nodea oravel_sub
-xservo vdd 0 vdd servo_mid vout rst nbias vnull vdd 0 0 0 vdd 0 vdd trim_y trim_x oravel_servo
-rtrim_y trim_y rst 1g
-rtrim_x trim_x rst 1g
-xcore vdd 0 clamp_level clamp_level rst vnull n2 n4 n6 nodea nodeb vdd 0 0 vdd oravel_core
-vclamp_level clamp_level 0 {vdd*3/7}
-
-* receiver outputs, muted
-in2 n2 0 60n
-in4 n4 0 60n
-in6 n6 0 60n
-
-* vrst replica
-xrst rst rst vdd vdd sg13_hv_pmos w=40u l=0.75u ng=4 m=1
-irst rst 0 10n
-.ends
-
-.if (part == 1)
-* TIA
-* Each operating point has two copies. The forward copy takes a test current into node A, the
-* feedback copy takes mid_drive. Input current into node A at both ends of the output swing.
-xforward_tia_low_neg vdd mid_quiet mid_quiet 0 nunit punit copy_line forward_inn_tia_low_neg forward_vout_tia_low_neg tia_bench
-xforward_tia_low_pos vdd mid_quiet mid_quiet 0 nunit punit copy_line forward_inn_tia_low_pos forward_vout_tia_low_pos tia_bench
-xforward_tia_high_neg vdd mid_quiet mid_quiet vdd nunit punit copy_line forward_inn_tia_high_neg forward_vout_tia_high_neg tia_bench
-xforward_tia_high_pos vdd mid_quiet mid_quiet vdd nunit punit copy_line forward_inn_tia_high_pos forward_vout_tia_high_pos tia_bench
-xfeedback_tia_low_neg vdd mid_drive mid_quiet 0 nunit punit copy_line feedback_inn_tia_low_neg feedback_vout_tia_low_neg tia_bench
-xfeedback_tia_low_pos vdd mid_drive mid_quiet 0 nunit punit copy_line feedback_inn_tia_low_pos feedback_vout_tia_low_pos tia_bench
-xfeedback_tia_high_neg vdd mid_drive mid_quiet vdd nunit punit copy_line feedback_inn_tia_high_neg feedback_vout_tia_high_neg tia_bench
-xfeedback_tia_high_pos vdd mid_drive mid_quiet vdd nunit punit copy_line feedback_inn_tia_high_pos feedback_vout_tia_high_pos tia_bench
-iforward_tia_low_neg 0 forward_inn_tia_low_neg dc -60n ac 1
-iforward_tia_low_pos 0 forward_inn_tia_low_pos dc 60n ac 1
-iforward_tia_high_neg 0 forward_inn_tia_high_neg dc -60n ac 1
-iforward_tia_high_pos 0 forward_inn_tia_high_pos dc 60n ac 1
-ifeedback_tia_low_neg 0 feedback_inn_tia_low_neg dc -60n
-ifeedback_tia_low_pos 0 feedback_inn_tia_low_pos dc 60n
-ifeedback_tia_high_neg 0 feedback_inn_tia_high_neg dc -60n
-ifeedback_tia_high_pos 0 feedback_inn_tia_high_pos dc 60n
-
-.elseif (part == 2)
-* RECEIVERS
-* Pin current of -0.9, 0 and 0.9 Ib from the Norton source
-xin_low_neg vdd mid_drive mid_quiet 0 punit pden_low pin_in_low_neg receiver_bench
-xin_low_zero vdd mid_drive mid_quiet 0 punit pden_low pin_in_low_zero receiver_bench
-xin_low_pos vdd mid_drive mid_quiet 0 punit pden_low pin_in_low_pos receiver_bench
-xin_high_neg vdd mid_drive mid_quiet vdd punit pden_high pin_in_high_neg receiver_bench
-xin_high_zero vdd mid_drive mid_quiet vdd punit pden_high pin_in_high_zero receiver_bench
-xin_high_pos vdd mid_drive mid_quiet vdd punit pden_high pin_in_high_pos receiver_bench
-ipin_in_low_neg mid_quiet pin_in_low_neg -9n
-ipin_in_low_zero mid_quiet pin_in_low_zero 0
-ipin_in_low_pos mid_quiet pin_in_low_pos 9n
-ipin_in_high_neg mid_quiet pin_in_high_neg -36n
-ipin_in_high_zero mid_quiet pin_in_high_zero 0
-ipin_in_high_pos mid_quiet pin_in_high_pos 36n
-
-* NODE B
-xnodeb_60na vdd mid_drive mid_quiet punit nodeb_60na nodeb_bench
-xnodeb_450na vdd mid_drive mid_quiet punit nodeb_450na nodeb_bench
-inodeb_60na vdd nodeb_60na 60n
-inodeb_450na vdd nodeb_450na 450n
-
-.elseif (part == 3)
-* REFERENCE BUFFERS
-* Each copy tests its vmid and vclamp buffers together. Their non-inverting inputs are the
-* divider taps inside the cell, so the test signal is a current into each tap (mid_tap and
-* clamp_tap).
-xref_idle vdd mid_quiet vmid_idle vclamp_idle reference_bench
-xref_source vdd mid_quiet vmid_source vclamp_source reference_bench mid_load=150n clamp_load=100n
-xref_sink vdd mid_quiet vmid_sink vclamp_sink reference_bench mid_load=-150n clamp_load=-100n
-itap_vmid_idle 0 xref_idle.xref.mid_tap dc 0 ac 1
-itap_vmid_source 0 xref_source.xref.mid_tap dc 0 ac 1
-itap_vmid_sink 0 xref_sink.xref.mid_tap dc 0 ac 1
-itap_vclamp_idle 0 xref_idle.xref.clamp_tap dc 0 ac 1
-itap_vclamp_source 0 xref_source.xref.clamp_tap dc 0 ac 1
-itap_vclamp_sink 0 xref_sink.xref.clamp_tap dc 0 ac 1
-
-.elseif (part == 4)
-* SERVO
-* The hold capacitor also drives vrst, and with it the gates of M1, M3 and M7, against the path
-* through M5. Both paths start at the servo input pair, where the test signal enters.
-xservo_low vdd mid_quiet 0 nunit punit mid_drive vout_servo_low servo_bench
-
-.else
-* servo at the high range
-xservo_high vdd mid_quiet vdd nunit punit mid_drive vout_servo_high servo_bench
-.endif
+* LOOP STAND-IN
+* A loop through a floating gate has no DC point, so every loop is judged at an operating point
+* read from the transient. The transient runs the reset and both sequences once and stops at
+* each read time to write every node voltage. benches/stability_op.sp then loads run.sp again
+* for each read, with the sequencer replaced by sources at the control lines' read levels and
+* every other node of the device held at its read voltage through 1e12 H, which is open at the
+* loops' frequencies. The cosimulated sequencer cannot start twice in one ngspice process, so
+* this control block runs once for the transient and once more for each read.
+* Each loop is broken at the gate of the amplifier input that closes it (stability_breaks.tcl),
+* and its return ratio is taken from a voltage and a current injection there (Middlebrook's
+* double injection, exact for a single break): T = -(v1 + i2)/(1 + v1 + i2), with v1 the gate
+* voltage under a unit series voltage and i2 the current into the gate side under a unit
+* current.
 
 .control
-set tia_loops = ( tia_low_neg tia_low_pos tia_high_neg tia_high_pos )
-set receiver_loops = ( in_low_neg in_low_zero in_low_pos in_high_neg in_high_zero in_high_pos )
-set nodeb_loops = ( nodeb_60na nodeb_450na )
-set reference_cases = ( idle source sink )
-set failures = 0
-set worst = 1000
+set control_lines = ( en mute clamp rst_fg rst_line hold nulling inject_x inject_y chop blank
++ drive_y tie_y drive_x tie_x range_q div_q )
+set states = ( m5_low y_low x_low pp_low nn_low np_low den_low m5_high y_high x_high pp_high
++ nn_high np_high )
+set checks = ( nulling drive_y drive_x ready ready ready ready nulling drive_y drive_x ready
++ ready ready )
+set in_null = ( 1 1 1 0 0 0 0 1 1 1 0 0 0 )
+set in_divider = ( 1 1 1 1 1 1 1 0 0 0 0 0 0 )
 
-* A failed operating point falls back to a transient long enough for the servo's hold
-* capacitor, instead of the default 10 us that leaves it unsettled. Gmin stepping fails on the
-* servo part at ss_cold. With 10 us steps the transient stopped with "timestep too small" in one
-* of the servo parts at tt and ss_cold, and with a supply ramp it settled off the null.
-optran 1 1 1 1u 10m 0
+* LOOPS
+* Name, instance and break of each loop. In the nulls the servo's loop runs through the TIA and
+* the core, so a break anywhere on that path returns the servo's loop, and only the servo and the
+* vmid and vclamp drivers (the latter loaded by the clamps) are judged there. The denominator
+* receiver's copy regulation is judged only in divider mode, where its copy runs.
+set loop_names = ( tia pin_x drain_x pin_y drain_y pin_den drain_den copy_den nodeb vmid vclamp
++ servo )
+set loop_paths = ( xdut.xtia xdut.xin1 xdut.xin1 xdut.xin2 xdut.xin2 xdut.xden xdut.xden
++ xdut.xden xdut.xsub xdut.xref xdut.xref xdut.xservo )
+set loop_tags = ( tia pin drain pin drain pin drain copy nodeb vmid vclamp servo )
+set loop_count = 12
 
-foreach part 1 2 3 4 5
-  alterparam part = $part
-  reset
+if $?reading = 0
 
-  * SAVED NODES
-  if $part = 1
-    foreach loop $tia_loops
-      save v(forward_inn_$loop) v(forward_vout_$loop) v(feedback_inn_$loop) v(feedback_vout_$loop)
+  * TRANSIENT RESET
+  set failures = 0
+  set worst = 1000
+  set read_times = ( )
+  foreach state $states
+    let read = read_$state
+    set read_times = ( $read_times "$&read" )
+  end
+  let last_read = read_np_high + 1u
+  save v(ready) v(xdut.nulling) v(xdut.rst_fg) v(xdut.drive_y) v(xdut.drive_x) v(xdut.blank)
+  + v(s1) v(s2) v(s3)
+
+  * READS
+  * A read whose control lines are not in the expected phase (the sequence moved) fails.
+  set s1_reads = ( )
+  set s2_reads = ( )
+  set s3_reads = ( )
+  let index = 1
+  foreach state $states
+    set number = "$&index"
+    delete all
+    stop when time > $read_times[$number]
+    if index = 1
+      tran 1u $&last_read uic
+    else
+      resume
     end
-    set loops = ( $tia_loops )
-  end
-  if $part = 2
-    foreach loop $receiver_loops
-      save v(x{$loop}.xin.x)
-    end
-    foreach loop $nodeb_loops
-      save v($loop)
-    end
-    set loops = ( $receiver_loops $nodeb_loops )
-  end
-  if $part = 3
-    foreach case $reference_cases
-      save v(vmid_$case) v(xref_{$case}.xref.mid_tap) v(vclamp_$case) v(xref_{$case}.xref.clamp_tap)
-    end
-    set loops = ( vmid_idle vmid_source vmid_sink vclamp_idle vclamp_source vclamp_sink )
-  end
-  if $part = 4
-    set loops = ( servo_low )
-    save v(vout_servo_low)
-  end
-  if $part = 5
-    set loops = ( servo_high )
-    save v(vout_servo_high)
-  end
-  save v(mid_drive) v(mid_quiet)
-
-  option keepopinfo
-  ac dec 20 0.1 10meg
-  option nokeepopinfo
-  set sweep = $curplot
-
-  * OPERATING POINT
-  * Every loop is checked at the bias it is meant to have before its margin is trusted.
-  setplot previous
-  if $part = 1
-    foreach loop $tia_loops
-      let vout_{$loop}_mv = (v(forward_vout_$loop) - v(mid_quiet))*1e3
-      let twin_$loop = abs(v(feedback_vout_$loop) - v(forward_vout_$loop))
-      let swing_$loop = abs(v(forward_vout_$loop) - v(mid_quiet))
-      print vout_{$loop}_mv
-      if swing_$loop < 0.1 or twin_$loop > 1e-3
-        echo "operating point of loop $loop is off"
-        let count = $failures + 1
-        set failures = "$&count"
+    let last = length(time) - 1
+    set check = $checks[$number]
+    if $check = ready
+      let in_phase = v(ready)[last] gt 0.6
+    else
+      if $check = nulling
+        let in_phase = v(xdut.nulling)[last] gt 0.6 and v(xdut.rst_fg)[last] gt 0.6
+      else
+        let in_phase = v(xdut.{$check})[last] gt 0.6 and v(xdut.blank)[last] lt 0.3
       end
     end
-  end
-  if $part = 2
-    foreach loop $receiver_loops
-      let x_{$loop}_mv = (v(x{$loop}.xin.x) - v(mid_quiet))*1e3
-      let offset_$loop = abs(v(x{$loop}.xin.x) - v(mid_quiet))
-      print x_{$loop}_mv
-      if offset_$loop > 20e-3
-        echo "operating point of loop $loop is off"
-        let count = $failures + 1
-        set failures = "$&count"
-      end
-    end
-    foreach loop $nodeb_loops
-      let {$loop}_mv = (v($loop) - v(mid_quiet))*1e3
-      let offset_$loop = abs(v($loop) - v(mid_quiet))
-      print {$loop}_mv
-      if offset_$loop > 20e-3
-        echo "operating point of loop $loop is off"
-        let count = $failures + 1
-        set failures = "$&count"
-      end
-    end
-  end
-  if $part = 3
-    foreach case $reference_cases
-      let vmid_{$case}_v = v(vmid_$case)
-      let vclamp_{$case}_v = v(vclamp_$case)
-      print vmid_{$case}_v vclamp_{$case}_v
-      let mid_error_$case = abs(v(vmid_$case) - v(mid_quiet))
-      let clamp_error_$case = abs(v(vclamp_$case) - v(xref_{$case}.xref.clamp_tap))
-      if mid_error_$case > 10e-3 or clamp_error_$case > 10e-3
-        echo "operating point of reference copy $case is off"
-        let count = $failures + 1
-        set failures = "$&count"
-      end
-    end
-  end
-  if $part > 3
-    foreach loop $loops
-      let vout_{$loop}_mv = (v(vout_$loop) - v(mid_quiet))*1e3
-      let offset_$loop = abs(v(vout_$loop) - v(mid_quiet))
-      print vout_{$loop}_mv
-      if offset_$loop > 5e-3
-        echo "operating point of loop $loop is off"
-        let count = $failures + 1
-        set failures = "$&count"
-      end
-    end
-  end
-  setplot $sweep
-
-  * LOOP GAINS
-  * The TIA loop closes inside the cell, so its gain is the product of the feedback path, read
-  * on the feedback copy, and the forward gain, read on the forward copy at the same operating
-  * point. Checked at the three corners against a cell with the gate of MINM broken out for a
-  * voltage and a current injection, it reads up to 3.5 degrees low.
-  if $part = 1
-    foreach loop $tia_loops
-      let feedback_$loop = v(feedback_inn_$loop)/v(feedback_vout_$loop)
-      let loop_$loop = -(v(forward_vout_$loop)/v(forward_inn_$loop))*feedback_$loop
-    end
-  end
-
-  * The other loops have symmetrical input pairs, so their gain follows from the signal v at the
-  * inverting input as v/(u - v), u being the test signal at the non-inverting input. Checked the
-  * same way at the broken-out inverting input (the servo at its input wire), it is within 0.4
-  * degrees.
-  if $part = 2
-    foreach loop $receiver_loops
-      let loop_$loop = v(x{$loop}.xin.x)/(v(mid_drive) - v(x{$loop}.xin.x))
-    end
-    foreach loop $nodeb_loops
-      let loop_$loop = v($loop)/(v(mid_drive) - v($loop))
-    end
-  end
-  if $part = 3
-    foreach case $reference_cases
-      let loop_vmid_$case = v(vmid_$case)/(v(xref_{$case}.xref.mid_tap) - v(vmid_$case))
-      let loop_vclamp_$case = v(vclamp_$case)/(v(xref_{$case}.xref.clamp_tap) - v(vclamp_$case))
-    end
-  end
-  if $part > 3
-    foreach loop $loops
-      let loop_$loop = v(vout_$loop)/(v(mid_drive) - v(vout_$loop))
-    end
-  end
-
-  * PHASE MARGINS
-  * A loop without a falling 0 dB crossing, or with positive feedback at low frequency, prints
-  * no margin and withholds the final figure.
-  foreach loop $loops
-    let gain_{$loop} = db(loop_$loop)
-    let phase_{$loop} = 180/pi*cph(loop_$loop)
-    let start_{$loop} = phase_{$loop}[0]
-    let crossover_{$loop} = -1
-    meas ac crossover_$loop when gain_$loop=0 fall=1
-    if crossover_$loop < 0
-      echo "loop $loop has no 0 dB crossing"
+    if in_phase
+      wrnodev state_{$state}.ic
+    else
+      echo "$check is not in phase at the read of $state"
       let count = $failures + 1
       set failures = "$&count"
-    else
-      if abs(start_$loop + 45) > 90
-        echo "loop $loop does not start as negative feedback"
-        print start_$loop
-        let count = $failures + 1
-        set failures = "$&count"
-      else
-        let phase_at_{$loop} = -1000
-        meas ac phase_at_$loop find phase_$loop at=crossover_$loop
-        let pm_{$loop} = 180 + phase_at_$loop
-        let crossover_khz_{$loop} = crossover_$loop/1e3
-        print pm_$loop crossover_khz_$loop
-        let margin = pm_$loop
-        if margin < $worst
-          set worst = "$&margin"
-        end
-      end
+    end
+    let level = v(s1)[last]
+    set s1_reads = ( $s1_reads "$&level" )
+    let level = v(s2)[last]
+    set s2_reads = ( $s2_reads "$&level" )
+    let level = v(s3)[last]
+    set s3_reads = ( $s3_reads "$&level" )
+    let index = index + 1
+  end
+  delete all
+  rusage time
+
+  * STAND-IN FOR EACH READ
+  if $failures = 0
+    shell tclsh $ROOT/benches/stability_breaks.tcl cells.spice stability_breaks.spice
+    set home_plot = $curplot
+    foreach reading 1 2 3 4 5 6 7 8 9 10 11 12 13
+      set state = $states[$reading]
+      shell tclsh $ROOT/benches/noise_pins.tcl state_{$state}.ic stability_pins.spice $control_lines
+      source benches/stability_op.sp
+      remcirc
+      setplot $home_plot
     end
   end
-  destroy all
-end
+  rusage time
 
-if $failures = 0
-  let phase_margin_deg = $worst
-  print phase_margin_deg
+  * RESULT
+  if $failures = 0
+    let phase_margin_deg = $worst
+    print phase_margin_deg
+  else
+    echo "phase margin withheld, $failures checks failed"
+  end
+
 else
-  echo "phase margin withheld, $failures checks failed"
+
+  * OPERATING POINT
+  * The supply ramp and the input levels are replaced by their read values. A failed op leaves
+  * no v(vout) of length 1.
+  set state = $states[$reading]
+  alter vsupply pwl = [ 0 $&supply 1 $&supply ]
+  alter vs1 pwl = [ 0 $s1_reads[$reading] 1 $s1_reads[$reading] ]
+  alter vs2 pwl = [ 0 $s2_reads[$reading] 1 $s2_reads[$reading] ]
+  alter vs3 pwl = [ 0 $s3_reads[$reading] 1 $s3_reads[$reading] ]
+  op
+  if length(v(vout)) = 1
+    let vout_mv = 1e3 * (v(vout) - v(vmid))
+    echo "read $state: vout - vmid $&vout_mv mV"
+
+    let loop_index = 1
+    while loop_index <= $loop_count
+      set number = "$&loop_index"
+      set loop = $loop_names[$number]
+      set path = $loop_paths[$number]
+      set tag = $loop_tags[$number]
+      set judged = 1
+      strcmp is_servo $loop servo
+      strcmp is_copy $loop copy_den
+      strcmp is_vmid $loop vmid
+      strcmp is_vclamp $loop vclamp
+      if $in_null[$reading] = 1
+        if $is_servo <> 0 and $is_vmid <> 0 and $is_vclamp <> 0
+          set judged = 0
+        end
+      else
+        if $is_servo = 0
+          set judged = 0
+        end
+      end
+      if $is_copy = 0 and $in_divider[$reading] = 0
+        set judged = 0
+      end
+
+      if $judged = 1
+
+        * INJECTIONS
+        alter v.{$path}.vbreak_{$tag} acmag = 1
+        ac dec 10 10 10meg
+        set voltage_plot = $curplot
+        alter v.{$path}.vbreak_{$tag} acmag = 0
+        alter i.{$path}.ibreak_{$tag} acmag = 1
+        ac dec 10 10 10meg
+        set current_plot = $curplot
+        alter i.{$path}.ibreak_{$tag} acmag = 0
+
+        * RETURN RATIO
+        let v1 = {$voltage_plot}.v({$path}.break_{$tag})
+        let i2 = -i(v.{$path}.vbreak_{$tag})
+        let ratio = -(v1 + i2) / (1 + v1 + i2)
+        let gain = db(ratio)
+        let phase = 180 / pi * cph(ratio)
+
+        * PHASE MARGIN
+        * The loop must start as negative feedback and fall through 0 dB. A second falling
+        * crossing, where the gain comes back above 1, is judged as well.
+        set name = {$loop}_{$state}
+        let start = phase[0]
+        let crossover = -1
+        meas ac crossover when gain=0 fall=1
+        if crossover < 0
+          echo "loop $name has no 0 dB crossing"
+          let count = $failures + 1
+          set failures = "$&count"
+        else
+          if abs(start + 45) > 90
+            echo "loop $name does not start as negative feedback"
+            print start
+            let count = $failures + 1
+            set failures = "$&count"
+          else
+            let phase_at = -1000
+            meas ac phase_at find phase at=crossover
+            let margin = 180 + phase_at
+            let second = -1
+            meas ac second when gain=0 fall=2
+            if second > 0
+              meas ac phase_at find phase at=second
+              if 180 + phase_at < margin
+                let margin = 180 + phase_at
+              end
+            end
+            let pm_{$name}_deg = margin
+            let crossover_{$name}_khz = crossover / 1e3
+            print pm_{$name}_deg crossover_{$name}_khz
+            if margin < $worst
+              set worst = "$&margin"
+            end
+          end
+        end
+        destroy $voltage_plot $current_plot
+      end
+      let loop_index = loop_index + 1
+    end
+  else
+    echo "no operating point at the read of $state"
+    let count = $failures + 1
+    set failures = "$&count"
+  end
 end
 .endc
 .end
