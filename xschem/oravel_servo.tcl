@@ -26,10 +26,6 @@ tgate SIM vmid ina blank blank_n vdd vss
 # tail in the trim nulls settled a trim within each integrating cycle, so the trim followed the
 # origin offset's sign and froze at the last one: about 0.9 mV on each trim gate and a term of
 # about -1% FS linear in each input.
-# The loop through M5 and the TIA crosses at 3.5 kHz at ss_cold with 25 deg of margin, against
-# the pole of M5's reset pair near 6 kHz at 1.08 V. A slower M5 null (2.5 nA on half loads and
-# a 30 pF hold) had 65 to 87 deg, but the stability bench's operating point no longer converged
-# or settled at ss_cold, so it is not used.
 # The tail switches turn the amplifier off outside the three nulls.
 mos lv_nmos MT1 tail nbias tailmid vss 1u 10u 1 "I0 unit, upper half of a 5 nA tail"
 mos lv_nmos MT2 tailmid nbias tailsw vss 1u 10u 1 "I0 unit, lower half of a 5 nA tail"
@@ -37,20 +33,23 @@ mos lv_nmos MTS tailsw nulling vss vss 0.5u 0.5u 1 "tail switch, M5 null"
 mos lv_nmos MTSY tailsw drive_y vss vss 0.5u 0.5u 1 "tail switch, y trim null"
 mos lv_nmos MTSX tailsw drive_x vss vss 0.5u 0.5u 1 "tail switch, x trim null"
 
-# The pair's offset is 3.9 mV um * sqrt(2 / 128 um2) = 0.49 mV (1 sigma). Each load carries
-# 2.5 nA and is built from four 10u/0.75u units of the vrst replica's length, two in series by
-# two in parallel, so it runs at the replica's density and the diode sits within 0.3 mV of vrst
-# at every corner from -10 to 70 C. The output side sits at the held line's level, near vrst, in
-# all three nulls, and the swap cannot remove an offset from a level difference, since it has
-# the same sign in both positions. A 40u/0.75u load left the diode 50 mV off (-1.1 mV at the M5
-# null), and a 20u/1.5u one 14 mV off (0.7 mV in the trim nulls, about -0.9% FS linear in each
-# input).
+# The pair's offset is 3.9 mV um * sqrt(2 / 128 um2) = 0.49 mV (1 sigma). Each load is sixteen
+# 4.1u/0.75u units, four in series by four in parallel, at the vrst replica's length and near
+# its density (15u/0.75u at I0), so its diode sits at the held lines' level in all three nulls.
+# The swap cannot remove an offset that comes from a level difference, since it has the same
+# sign in both positions: a load 14 mV off gave about -0.9% FS linear in each input. The tail
+# runs 7 to 14% above I0/2 against the replica's current, more when hot, so the units are 9%
+# wider than the density alone gives, and the diode sits within 1.3 mV of vrst from 0 to 70 C.
+# At 49 um2 a side, against 30 um2 before, the loads add less offset than they did.
 mos lv_nmos MNA da ina tail vss 8u 16u 1 "input pair, weak inversion"
 mos lv_nmos MNB db vmid tail vss 8u 16u 1 "input pair, weak inversion"
 foreach {side drain} {A da B db} {
-    set middle load_$side
-    mos hv_pmos ML${side}U $middle load vdd vdd 20u 0.75u 2 "mirror load, two upper units"
-    mos hv_pmos ML${side}L $drain load $middle vdd 20u 0.75u 2 "mirror load, two lower units"
+    set source vdd
+    for {set level 1} {$level <= 4} {incr level} {
+        set node [expr {$level == 4 ? $drain : "load_$side$level"}]
+        mos hv_pmos ML$side$level $node load $source vdd 16.4u 0.75u 4 "mirror load, four parallel units"
+        set source $node
+    }
 }
 
 # OUTPUT SWAP
@@ -72,7 +71,19 @@ tgate SOA drive da chop chop_n vdd vss 1u 0.5u
 mos lv_pmos MS drive nulling_n switchmid vdd 0.5u 0.5u 1 "output switch, amplifier side"
 mos hv_pmos MSH switchmid nulling_n vnull switchmid 0.3u 2u 1 "output switch, hold side, long for low leak"
 mos hv_pmos MST switchmid hold_n vrst vrst 0.3u 1u 1 "ties the midpoint to vrst while frozen"
-mim CH vnull vrst 100u 100u "15 pF hold"
+mim CH vnull hold_zero 100u 100u "15 pF hold"
+
+# HOLD ZERO
+# The string in series with the hold places a zero at the pole of M5's reset pair. The pair is
+# pMOS in weak inversion with V_SG at vrst, so at ss_cold it is near 77 Mohm at vrst 0.544 V and
+# its pole with C_T = 1.06 pF near 2 kHz. Eight segments are 4.2 Mohm typical and about 5.5 Mohm
+# at ss_cold (res wcs, 0 C), a zero at 1.9 kHz there. Above the pole (tt, ff_hot) the zero only
+# adds lead. At the freeze it costs about 13 uV, and it carries no current once frozen.
+for {set i 1} {$i <= 8} {incr i} {
+    set plus [expr {$i == 1 ? "hold_zero" : "zero[expr {$i - 1}]"}]
+    set minus [expr {$i == 8 ? "vrst" : "zero$i"}]
+    rhigh RZ$i $plus $minus vss 0.5u 160u "520 kohm of the 4.2 Mohm zero resistor"
+}
 
 # TRIM LINES
 # The same series pair on each trim line, its midpoint tied to vrst by its own line a cycle
