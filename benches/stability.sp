@@ -17,8 +17,8 @@ oravel stability: phase margin of every feedback loop, both ranges, at both ends
 .param read_pp_low={t_start+0.1m}
 .param read_nn_low={t_start+0.2m}
 .param read_np_low={t_start+0.3m}
-.param read_den_low={t_start+0.4m}
-.param t_switch={144.5*period}
+.param read_den_low={t_start+0.6m}
+.param t_switch={151.5*period}
 .param read_m5_high={t_switch+34.5*period}
 .param read_y_high={t_switch+70.2*period}
 .param read_x_high={t_switch+103.2*period}
@@ -48,8 +48,9 @@ vrange range_s 0 pwl(0 0 {t_switch} 0 {t_switch+5n} {vdd})
 vdiv div_s 0 pwl(0 {vdd} {t_switch} {vdd} {t_switch+5n} 0)
 
 * INPUT LEVELS
-* Points (+0.9, +0.9), (-0.9, -0.9) and (-0.9, +0.9) Ib in each range, then at the low range
-* iden at 0.6 Ib with both inputs at -0.9 of it.
+* Points (+0.9, +0.9), (-0.9, -0.9) and (-0.9, +0.9) Ib in each range, held 0.1 ms, then at
+* the low range iden at 0.6 Ib with both inputs at -0.9 of it, held 0.3 ms because the diode
+* nodes at 0.06 K*Ib settle slowly.
 vs1 s1 0 pwl(0 0 {t_start} 0 {t_start+10u} 0.9 {t_start+0.1m} 0.9 {t_start+0.11m} -0.9
 + {t_start+0.3m} -0.9 {t_start+0.31m} -0.54 {t_switch} -0.54 {t_switch+10u} 0
 + {t_high} 0 {t_high+10u} 0.9 {t_high+0.1m} 0.9 {t_high+0.11m} -0.9)
