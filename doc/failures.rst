@@ -56,6 +56,15 @@ Floating-gate core
   are not their inputs (0.003 to 0.004 of weight each, up to 0.0007 apart) move fg5 by about
   0.1 mV at the extreme points, a small part of it.
 
+- **Static error at ff_hot after the weight change.** The static bench at ff_hot read 5.62% FS
+  at the high range, (+0.9, +0.9) Ib, against 4.40% before the change, while the low range went
+  from 4.40 to 3.23% FS. Read point by point, the high range's term in x*y went from -1.57 to
+  -2.25% FS and its origin from +1.59 to -0.79% FS. The reference's vrst replica is still sized
+  for the 240u device, so after the reset n2 and n6 sit 0.12 V under n4 (0.534 against 0.650 V
+  at the origin) and M1 and M7 run 0.12 V of drain away from their diodes. It stays open until
+  the replica and the servo's loads follow the new density: with the replica alone re-sized the
+  same bench read 8.12% FS (low range), the servo's loads then sitting above vrst.
+
 Drawn core
 ----------
 
