@@ -66,8 +66,10 @@ Floating-gate core
   same bench read 8.12% FS (low range), the servo's loads then sitting above vrst.
 - **Function at ff_hot after the weight change.** The function bench at ff_hot read 7.20% FS at
   (+0.9, +0.9) Ib against 4.41% before, with the origin at -1.4% FS, (-0.9, -0.9) Ib at -3.25%
-  FS and the gain at -2.56%. The same circuit's core alone reads 3.45% FS there, so most of it
-  comes with the reset levels above (n2 and n6 0.12 V under n4), and it stays open with them.
+  FS and the gain at -2.56%. The same circuit's core alone reads 3.45% FS there. A copy with the
+  vrst replica and the servo's loads scaled to the new density stopped with "timestep too small"
+  at vmid after the power-down (ss_cold in that copy: 2.82% FS, gain +1.05%), so the share of
+  the reset levels is not known, and the row stays open.
 
 Drawn core
 ----------
