@@ -236,8 +236,8 @@ foreach net $array_nets {
 }
 
 # RESET PAIRS
-# A cell a gate: the gate-side switch in its own well, tied to the midpoint, then the line-side
-# and hold switches in a well tied to the reset line.
+# A cell a gate: the gate-side switch in its own well, tied to the floating gate through Metal2
+# over the device, then the line-side and hold switches in a well tied to the reset line.
 set switch_left [expr {$array_left + 4.4}]
 set control_top 91.0
 set index 0
@@ -251,8 +251,10 @@ foreach {gate line} {fg2 vrst fg4 vrst fg6 vrst fg5 vnull} {
     lassign [device hvp $x $y 0.6 1.0] fg_side mid_side gate_x gate_pad
     rect hvnsd [expr {$x + 2.3}] $y [expr {$x + 2.9}] [expr {$y + 0.6}]
     rect hvnsc [expr {$x + 2.52}] [expr {$y + 0.07}] [expr {$x + 2.68}] [expr {$y + 0.53}]
-    rect metal1 $mid_side [expr {$y + 0.17}] [expr {$x + 2.73}] [expr {$y + 0.43}]
     rect metal1 [expr {$x + 2.47}] [expr {$y + 0.02}] [expr {$x + 2.73}] [expr {$y + 0.58}]
+    via [expr {$x + 2.6}] [expr {$y + 0.3}] 1 2
+    via $fg_side [expr {$y + 0.3}] 1 2
+    hwire 2 [expr {$y + 0.3}] $fg_side [expr {$x + 2.6}]
     rect nwell [expr {$x - 0.62}] [expr {$y - 0.62}] [expr {$x + 3.52}] [expr {$y + 1.22}]
     set control(rst_fg_n) $gate_x
     via $gate_x $gate_pad 1 3

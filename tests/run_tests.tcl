@@ -50,6 +50,10 @@ set expected {
     core_worst_last.sp        error_pct_fs        3.0    0.01
     core_swapped_nodes.sp     error_pct_fs        200.0  0.1
     core_no_node_b.sp         error_pct_fs        fail   0
+    core_worst_first.sp       gain_pct            -0.25  0.001
+    core_worst_last.sp        gain_pct            -0.75  0.001
+    core_swapped_nodes.sp     gain_pct            -200.0 0.01
+    core_worst_first.sp       weight              0.3636 0.0001
     leak_out_of_gate.sp       leak_worst_fa       101.0  0.01
     leak_out_of_gate.sp       leak_60mv_fa        -101.0 0.01
     bw_projection_high_step.sp gain_low_x1_12khz  0.8575 0.005

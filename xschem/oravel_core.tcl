@@ -40,16 +40,18 @@ foreach {name gate input} {C2 fg2 n2 C4 fg4 n4 C6 fg6 n6} {
 }
 
 # RESET PAIRS
-# pMOS switches, closed at 0 V and open at vdd, where they sit 0.45 V beyond off. Each well is
-# tied to the switch's own source, not to vdd: with the well at vdd the body effect left the
-# gate side at pS at ss_cold, and a reset took 50 ms. With vrst at the 120u device's density
-# (0.544 V at ss_cold) a pair is 75 Mohm there, so M5's reset line has a pole near 1.8 kHz with
-# fg5's C_T of 1.17 pF, where the servo's integrator places its zero. The four pairs stay alike,
-# because a wider M5 pair alone would inject unequally. Tied to the midpoint, the gate side's
-# drain junction also sees only the few mV between gate and midpoint.
+# pMOS switches, closed at 0 V and open at vdd, where they sit 0.45 V beyond off. No well is
+# at vdd: the body effect then left the gate side at pS at ss_cold, and a reset took 50 ms. With
+# vrst at the 120u device's density (0.544 V at ss_cold) a pair is 75 Mohm there, so M5's reset
+# line has a pole near 1.8 kHz with fg5's C_T of 1.17 pF, where the servo's integrator places
+# its zero. The four pairs stay alike, because a wider M5 pair alone would inject unequally.
+# The gate side's well is tied to the floating gate, not to the midpoint. At the trough of the
+# signal fg5 rises up to 0.38 V above its held midpoint (0.22 V settled at ff_hot), and with the
+# well on the midpoint that forward-biased the switch's source junction and lowered its
+# threshold: 2.2 pA at 0.22 V, 70 C, and fg5 lost 7 mV of charge in one full-scale step.
 foreach {gate line} {fg2 vrst fg4 vrst fg6 vrst fg5 vnull} {
     set tag [string range $gate 2 end]
-    mos hv_pmos SG$tag $gate rst_fg_n mid$tag mid$tag 0.6u 1u 1 "gate side, narrow for a low leak"
+    mos hv_pmos SG$tag $gate rst_fg_n mid$tag $gate 0.6u 1u 1 "gate side, narrow for a low leak, well on the gate"
     mos hv_pmos SL$tag mid$tag rst_line_n $line $line 0.6u 0.5u 1 "line side"
     mos hv_pmos SH$tag mid$tag hold_n $line $line 0.3u 1u 1 "holds the midpoint at the line"
 }

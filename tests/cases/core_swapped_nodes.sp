@@ -15,9 +15,16 @@ vsa nb 0 0
 bb 0 nb i=80n*(1 + (1 + v(s1))*(1 + v(s2))) + v(bump)
 vsb na 0 0
 
+* A gate that weighs each of its two inputs 4/11.
+bn4 n4 0 v=0.6 - 0.1 * v(s1)
+bn6 n6 0 v=0.6 - 0.1 * v(s2)
+bgate fg 0 v=0.4 + 4 / 11 * (v(n4) + v(n6))
+
 .control
-save i(vsa) i(vsb) v(s1) v(s2) v(settled)
+save i(vsa) i(vsb) v(s1) v(s2) v(settled) v(n4) v(n6) v(fg)
 tran 1u 500u
+let gate = v(fg)
+let inputs = v(n4) + v(n6)
 .include ../../benches/measure/core.spice
 .endc
 .end
