@@ -154,6 +154,16 @@ Receiver
   and a W/L 240 pair. A first version sank side B straight from x. At ff_hot the tail node
   rises with vrst to 0.63 V, 30 mV under x, and the trim put 3.1 nA into x at zero trim
   (in_dc at ff_hot), so side B now sits on its own diode and is mirrored twice.
+- **Trim moved by a supply step.** With the differential trim, a whole-circuit bench that resets
+  at 1.08 V and then ramps to 1.32 V at ss_cold (``signoff sim benches/blocks/receivers.toml
+  trim_supply --corner ss_cold``, with the redrawn core) still moved each trim's output by
+  -0.078 nA (1.3% of Ib, against 3.7% before). The held voltage fell by 1.28 mV, because the
+  trim gate's capacitance to vss (the pair's gate and both wire loads, about 55 fF) divides
+  the step against the 10.6 pF hold. At W/L 240 (60 um2) the pair gave -0.12 nA, so it is
+  W/L 120 at 0.45 um, and the receiver's share of the trim line is routed between vrst guards.
+  The step then moved the held voltage by 0.97 mV and the output by -0.072 nA (1.2% of Ib).
+  Most of what is left is the servo's 24 fF wire load on the same line, which is still drawn
+  to vss.
 - **Trim hold not zeroed at ss_cold (finding 41).** At the core's width the trim's reset pair
   has about 42 Mohm at ss_cold with vrst at 0.56 V, 0.45 ms on the 10.6 pF hold, which leaves
   11% of the old trim after the 0.98 ms reset. At four times the width it has 14 Mohm (0.15 ms)
@@ -177,7 +187,8 @@ Reference
   240u devices at 60 nA. It is 15u/0.75u at I0, the density of the 120u/0.75u devices at 80 nA,
   and vrst reads 0.560 V at ss_cold, 0.767 V at tt and 0.993 V at ff_hot (in_dc block bench).
   Until the core is redrawn the replica runs at twice the present devices' density, and
-  function at ff_hot reads 6.50% FS against 2.64% FS with the redrawn core.
+  function at ff_hot reads 6.50% FS against 2.64% FS with the redrawn core. The servo's loads
+  are sized at the replica's density and must move with it (Divider, under Open limits).
 
 Subtractor
 ----------
@@ -391,7 +402,15 @@ Open limits
   2.24% at tt, but vout at ss, 70 C settled 4.4 mV between 5 and 20 ms after ready, and the
   drift row read 2.16% FS against 1% (0.77% with 1u/10u units on a copy of that run). The
   tail stays at 1u/10u and the copy return switch is thick-oxide. What is left at 0.8 Ib is
-  the common gain deficit (above). The figures of the current circuit are in the README.
+  the common gain deficit (above). The trim is now thick-oxide with an output that is zero at
+  zero trim (Receiver), and the divider at ff_hot read 5.83, 6.20 and 6.78% at 0.6, 0.8 and
+  1.0 Ib: flat over the denominator, but with a common error that the vrst replica's change
+  brings with it on the 240u core. With the redrawn core it read 5.31% at ff_hot, 6.02% at tt
+  and 11.6% at ss_cold, and the function bench at ss_cold showed a term of about 2.4% FS linear
+  in each input with one sign in both channels. That is the servo's loads sitting off the new
+  vrst (finding 40). With the loads at the replica's new density (four 3.75u/0.75u units, a
+  change to the servo made on a copy), the divider read 2.56% at ff_hot and 4.22% at
+  ss_cold, and function 1.41% FS at ss_cold.
 - **Stability.** The least margin at ss_cold, 24.6 deg, is the servo's loop through M5 during
   the M5 null, crossing at 3.5 kHz against the pole of M5's reset pair near 6 kHz at 1.08 V.
   Three attempts slowed that null. Eight I0 units in series (1.25 nA) gave 62 deg at ss_cold,

@@ -15,10 +15,10 @@ tgate SM pin vmid mute mute_n vdd vss
 
 # DENOMINATOR AND STANDING BIAS
 # A pden unit carries Iden/4. Four add Iden at x, and a standing Iden runs through the pin
-# device and the K mirror, so their nodes never fall below 1.1 Iden. Four pden units make up
-# the standing part, two of them switched for the test current. It comes back as K*Iden from pden units,
-# thirty-two at the low range and eight at the high range. They return into the output, not
-# into the output cascode's source: there they would leave the cascode at a quarter of the
+# device and the K mirror, so their nodes never fall below 1.1 Iden. The standing part is four
+# pden units, two of them switched for the test current. It comes back as K*Iden from pden
+# units, thirty-two at the low range and eight at the high range. They return into the output,
+# not into the output cascode's source: there they would leave the cascode at a quarter of the
 # input cascode's density, and its source up to 70 mV above the level of d.
 mos lv_pmos MA addsw pden vdd vdd 8u 8u 4 "four pden units, add Iden"
 mos lv_pmos MS standing pden vdd vdd 4u 8u 2 "two pden units, standing bias"
@@ -49,18 +49,17 @@ mos hv_pmos STM2 standing chop_n x vdd 1u 0.5u 1 "or while chop is high"
 # A thick-oxide nMOS pair compares the held trim gate with vrst and steers a tail scaled from
 # pden, so the trim follows range and divider mode. Side A is mirrored into x and side B is
 # mirrored twice to sink from x, so the trim puts nothing into x at zero trim whatever the tail
-# carries. The tail follows vrst, and so vdd, and a trim whose centre current was Iden/2 moved
-# each channel's offset after a supply step.
-# A thin-oxide gate leaks pA into the hold at ff_hot, and a pMOS pair would need its tail above
-# vdd at vrst, so the pair is nMOS and thick-oxide. Every other trim device is thick-oxide too,
-# because thin-oxide tail units carried only 3 to 5 times their own off current at ff_hot.
-# Both pair drains sit on pMOS diodes. At ff_hot the tail node rises to 0.63 V with vrst, so a
-# drain at x (vmid) had no headroom there.
+# carries. The tail follows vrst and so vdd, and the earlier trim, whose side A alone fed x
+# Iden/2 at zero trim, moved each channel's offset after a supply step.
+# The pair is nMOS because a pMOS pair would need its tail above vdd at vrst. It is
+# thick-oxide because a thin-oxide gate leaks pA into the hold at ff_hot, and the tail and
+# mirrors are thick-oxide because thin-oxide tail units carried only 3 to 5 times their own
+# off current there. Both pair drains sit on diodes: at ff_hot the tail node rises with vrst
+# to 0.63 V, which left a drain at x (vmid) no headroom.
 # The tail is 9/16 of Iden, so the steer still reaches +-50% of Ib at ss_cold and the high
-# range, where the tail node sits near 3 UT. The pair's W/L sets that node, but its gate is also
-# the trim gate's capacitance to vss, which divides a supply step against the hold. At W/L 240
-# (60 um2) a step from 1.08 to 1.32 V after reset moved each trim's output by 0.12 nA at
-# ss_cold, so the pair is W/L 120 at the shortest length.
+# range, where the tail node is down to 86 mV. A wider pair would lift that node, but its gate
+# is the trim gate's largest capacitance to vss, which divides a supply step against the hold.
+# At W/L 240 a step from 1.08 to 1.32 V moved each trim's output by 0.12 nA at ss_cold.
 mos lv_pmos MTD trimbias pden vdd vdd 1u 8u 1 "half a pden unit, Iden/8 into the tail diode"
 mos hv_nmos MTND trimbias trimbias vss vss 2u 4u 2 "tail diode, two units"
 mos hv_nmos MTT trimtail trimbias vss vss 9u 4u 9 "nine tail units, 9/16 of Iden"
