@@ -165,9 +165,10 @@ Receiver
   Most of what is left is the servo's 24 fF wire load on the same line, which is still drawn
   to vss.
 - **Trim hold not zeroed at ss_cold (finding 41).** At the core's width the trim's reset pair
-  has about 42 Mohm at ss_cold with vrst at 0.56 V, 0.45 ms on the 10.6 pF hold, which leaves
-  11% of the old trim after the 0.98 ms reset. At four times the width it has 14 Mohm (0.15 ms)
-  and leaks 7 fA at ff_hot, 70 C with 20 mV on the hold, about 0.1% FS in 100 ms.
+  has 44 Mohm at ss_cold with vrst at 0.56 V, 0.47 ms on the 10.6 pF hold, which leaves 12% of
+  the old trim after the 0.98 ms reset (``signoff sim benches/blocks/receivers.toml trim_hold
+  --corner ss_cold``). At four times the width it has 14 Mohm (0.15 ms), and its leak with
+  20 mV on the hold at ff_hot, 70 C rises from 3.9 to 6.4 fA, about 0.1% FS in 100 ms.
 
 Reference
 ---------

@@ -76,10 +76,10 @@ mos hv_nmos MTKO x trimsink vss vss 4u 4u 4 "side B out of x, four units"
 # The hold sits between the trim gate and vrst, so vrst moves the pair's two gates together.
 # It is 10.6 pF typical and 9.5 pF at the cap corner, so 1.5 fA of leak moves the trim by
 # under 0.02% FS in 100 ms. The gate is zeroed at every FG reset through a pair as the core's
-# gates are, whose midpoint is held at vrst once open. At the core's width the pair has about
-# 42 Mohm at ss_cold, which left 11% of the old trim after the 0.98 ms reset, so it is four
-# times as wide: 14 Mohm and 0.15 ms there, and 7 fA of leak at ff_hot, 70 C with 20 mV of
-# trim on the hold.
+# gates are, whose midpoint is held at vrst once open. At the core's width the pair has 44 Mohm
+# at ss_cold, which left 12% of the old trim after the 0.98 ms reset, so it is four times as
+# wide: 14 Mohm and 0.15 ms there, and 6.4 fA of leak at ff_hot, 70 C with 20 mV of trim on the
+# hold.
 mim CT trim vrst 84u 84u "10.6 pF hold, at least 9.4 pF at every corner"
 mos hv_pmos SGT trim rst_fg_n trimmid trimmid 2.4u 1u 1 "gate side, four times the core's"
 mos hv_pmos SLT trimmid rst_line_n vrst vrst 2.4u 0.5u 1 "line side, as SGT"
