@@ -143,7 +143,9 @@ Receiver
   so the drain regulation could not hold the output units' drains at d there. It is now 3u/2u,
   which carries 5.6 nA under the same bias and about 16 times less than the trough. Its gate sits
   at 0.43 to 0.49 V at ss_cold, within the regulation's reach, and the units' drains stay 3 to
-  8 mV under d at every corner (``signoff sim benches/blocks/receivers.toml in_dc``).
+  8 mV under d at every corner (``signoff sim benches/blocks/receivers.toml in_dc``). Its gate
+  line is on the THD path, and THD at ss_cold read 2.14% (2.62% before) and 1.65% with the
+  redrawn core.
 - **d under 4 UT at ff_hot.** In the same block bench at ff_hot the 2u/20u units put d at
   111 mV at the trough (3.7 UT). Units of the same area at 1.6u/25u put it at 125 mV (4.2 UT),
   and at 196 to 228 mV at ss_cold, so the pin device keeps its headroom.
@@ -406,12 +408,12 @@ Open limits
   the common gain deficit (above). The trim is now thick-oxide with an output that is zero at
   zero trim (Receiver), and the divider at ff_hot read 5.83, 6.20 and 6.78% at 0.6, 0.8 and
   1.0 Ib: flat over the denominator, but with a common error that the vrst replica's change
-  brings with it on the 240u core. With the redrawn core it read 5.31% at ff_hot, 6.02% at tt
-  and 11.6% at ss_cold, and the function bench at ss_cold showed a term of about 2.4% FS linear
-  in each input with one sign in both channels. That is the servo's loads sitting off the new
-  vrst (finding 40). With the loads at the replica's new density (four 3.75u/0.75u units, a
-  change to the servo made on a copy), the divider read 2.56% at ff_hot and 4.22% at
-  ss_cold, and function 1.41% FS at ss_cold.
+  brings with it on the 240u core (10.4% at tt and 15.8% at ss_cold). With the redrawn core it
+  read 5.31% at ff_hot, 6.02% at tt and 11.6% at ss_cold, and the function bench at ss_cold
+  showed a term of about 2.4% FS linear in each input with one sign in both channels. That is
+  the servo's loads sitting off the new vrst (finding 40). With the loads at the replica's new
+  density (four 3.75u/0.75u units, a change to the servo made on a copy), the divider read
+  1.04% at tt, 4.22% at ss_cold and 2.56% at ff_hot, and function 1.41% FS at ss_cold.
 - **Stability.** The least margin at ss_cold, 24.6 deg, is the servo's loop through M5 during
   the M5 null, crossing at 3.5 kHz against the pole of M5's reset pair near 6 kHz at 1.08 V.
   Three attempts slowed that null. Eight I0 units in series (1.25 nA) gave 62 deg at ss_cold,
