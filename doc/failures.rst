@@ -177,15 +177,17 @@ Reference
 
 - **vmid's wake from power-down at ff_hot (finding 37).** A copy of the crossing run at ff,
   70 C and passives at wcs (``signoff sim signoff/crossings.toml function --corner
-  ff_hot_passives_wcs``, run at 1.2 V with the vmid nodes saved) stopped with "timestep too
-  small" at vmid 59 us after pd fell, at the instant en rose. The vmid divider's diodes were
-  four 0.3u/200u devices in series each, and the nodes between them floated on the devices'
-  own charge. In power-down they drifted up with leakage (the bottom node to 0.46 V), and when
-  en snapped the stack's ends back, mid_b1 fell 0.5 V in nanoseconds. The class-AB follower's
-  gates stayed parked and its currents were quiet. In a block bench of the reference with one
-  receiver (``ref_wake``) the same nodes went to -2 V at power-up and stopped the run. Each
-  diode is now one 0.3u/800u device, which leaves vmid within 0.1 mV of where it was. The same
-  copy of the run then passed the wake, and the crossing run read 6.27% FS.
+  ff_hot_passives_wcs``, the vmid nodes saved, run at 1.2 V) stopped with "timestep too small"
+  at vmid 59 us after pd fell, at the instant en rose. The vmid divider's diodes were four
+  0.3u/200u devices in series each, and the nodes between them floated on the devices' own
+  charge. In power-down they drifted up with leakage (the bottom node to 0.46 V), and when en
+  snapped the stack's ends back, mid_b1 fell 0.5 V in nanoseconds. The same copy at 1.32 V ran
+  through, but within 0.1 us of en rising mid_b1 went to -5.8 V and mid_a1 to -2.6 V, while the
+  class-AB follower's gates stayed parked and its currents quiet. A block bench of the
+  reference with one receiver (``ref_wake``) stopped the same way at power-up. Each diode is
+  now one 0.3u/800u device, which leaves vmid where it was. Both copies then pass the wake with
+  mid_tap going straight to vdd/2, ``ref_wake`` reads vmid 0.13 mV off its value before
+  power-down, and the crossing run reads 6.27% FS.
 - **vrst replica at the core's density (finding 34).** The replica was 40u/0.75u, sized for the
   240u devices at 60 nA. It is 15u/0.75u at I0, the density of the 120u/0.75u devices at 80 nA,
   and vrst reads 0.560 V at ss_cold, 0.767 V at tt and 0.993 V at ff_hot (in_dc block bench).

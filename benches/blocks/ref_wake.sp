@@ -24,14 +24,15 @@ cmid vmid 0 10p
 cclamp vclamp 0 2p
 
 .control
-save v(vmid) v(vdd) v(xref.mid_tap) v(xref.mid_a1) v(xref.mid_b1) v(xref.mid_a2) v(xref.mid_b2)
-+ v(xref.mid_top) v(xref.mid_bottom) v(en)
+save v(vmid) v(vdd) v(xref.mid_tap) v(xref.mid_top) v(xref.mid_bottom) v(en)
 tran 1u 1.1m uic
 meas tran vmid_before avg v(vmid) from=0.55m to=0.6m
 meas tran vmid_after avg v(vmid) from=1.05m to=1.1m
-meas tran stack_low min v(xref.mid_a1) from=0.6m to=1.1m
+meas tran tap_low min v(xref.mid_tap) from=0.8m to=1.1m
+meas tran tap_high max v(xref.mid_tap) from=0.8m to=1.1m
 let wake_shift = (vmid_after - vmid_before) * 1000
 echo "vmid_wake_shift_mv = $&wake_shift"
-echo "stack_low_v = $&stack_low"
+echo "tap_low_v = $&tap_low"
+echo "tap_high_v = $&tap_high"
 .endc
 .end
