@@ -141,7 +141,7 @@ Receiver
 - **Output cascode leaking at ff_hot (finding 33).** The thin-oxide output cascode (MKO,
   40u/0.25u) carried 452 nA at ff_hot with its gate at its source, against 88 nA at the trough,
   so the drain regulation could not hold the output units' drains at d there. It is now 3u/2u,
-  which carries 5.6 nA under the same bias and about 16 times less than the trough. Its gate sits
+  which carries 5.6 nA under the same bias, a sixteenth of the trough current. Its gate sits
   at 0.43 to 0.49 V at ss_cold, within the regulation's reach, and the units' drains stay 3 to
   8 mV under d at every corner (``signoff sim benches/blocks/receivers.toml in_dc``). Its gate
   line is on the THD path, and THD at ss_cold read 2.14% (2.62% before) and 1.65% with the
@@ -153,9 +153,11 @@ Receiver
   1.44 to 1.59 times Iden at ff_hot, its node fell to 31 mV at ss_cold and the high range, and
   side A put Iden/2 into x at zero trim, so a supply step moved each channel's offset. The trim
   is now a differential output that is zero at zero trim, with a thick-oxide tail of 9/16 Iden
-  and a W/L 240 pair. A first version sank side B straight from x. At ff_hot the tail node
+  and a wide pair. A first version sank side B straight from x. At ff_hot the tail node
   rises with vrst to 0.63 V, 30 mV under x, and the trim put 3.1 nA into x at zero trim
-  (in_dc at ff_hot), so side B now sits on its own diode and is mirrored twice.
+  (in_dc at ff_hot), so side B now sits on its own diode and is mirrored twice. At ss_cold and
+  the high range the tail node sits at 86 mV and the steer reaches +58% and -55% of Ib
+  (in_dc with ``--at range_level=1``).
 - **Trim moved by a supply step.** With the differential trim, a whole-circuit bench that resets
   at 1.08 V and then ramps to 1.32 V at ss_cold (``signoff sim benches/blocks/receivers.toml
   trim_supply --corner ss_cold``, with the redrawn core) still moved each trim's output by
