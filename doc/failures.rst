@@ -202,9 +202,11 @@ Receiver
 - **Output cascode leaking at ff_hot (finding 33).** The thin-oxide output cascode (MKO,
   40u/0.25u) carried 452 nA at ff_hot with its gate at its source, against 88 nA at the trough,
   so the drain regulation could not hold the output units' drains at d there. It is now 3u/2u,
-  which carries 5.6 nA under the same bias and about 16 times less than the trough. Its gate sits
+  which carries 5.6 nA under the same bias, a sixteenth of the trough current. Its gate sits
   at 0.43 to 0.49 V at ss_cold, within the regulation's reach, and the units' drains stay 3 to
-  8 mV under d at every corner (``signoff sim benches/blocks/receivers.toml in_dc``).
+  8 mV under d at every corner (``signoff sim benches/blocks/receivers.toml in_dc``). Its gate
+  line is on the THD path, and THD at ss_cold read 2.14% (2.62% before) and 1.65% with the
+  redrawn core.
 - **d under 4 UT at ff_hot.** In the same block bench at ff_hot the 2u/20u units put d at
   111 mV at the trough (3.7 UT). Units of the same area at 1.6u/25u put it at 125 mV (4.2 UT),
   and at 196 to 228 mV at ss_cold, so the pin device keeps its headroom.
@@ -212,33 +214,49 @@ Receiver
   1.44 to 1.59 times Iden at ff_hot, its node fell to 31 mV at ss_cold and the high range, and
   side A put Iden/2 into x at zero trim, so a supply step moved each channel's offset. The trim
   is now a differential output that is zero at zero trim, with a thick-oxide tail of 9/16 Iden
-  and a W/L 240 pair. A first version sank side B straight from x. At ff_hot the tail node
+  and a wide pair. A first version sank side B straight from x. At ff_hot the tail node
   rises with vrst to 0.63 V, 30 mV under x, and the trim put 3.1 nA into x at zero trim
-  (in_dc at ff_hot), so side B now sits on its own diode and is mirrored twice.
+  (in_dc at ff_hot), so side B now sits on its own diode and is mirrored twice. At ss_cold and
+  the high range the tail node sits at 86 mV and the steer reaches +58% and -55% of Ib
+  (in_dc with ``--at range_level=1``).
+- **Trim moved by a supply step.** With the differential trim, a whole-circuit bench that resets
+  at 1.08 V and then ramps to 1.32 V at ss_cold (``signoff sim benches/blocks/receivers.toml
+  trim_supply --corner ss_cold``, with the redrawn core) still moved each trim's output by
+  -0.078 nA (1.3% of Ib, against 3.7% before). The held voltage fell by 1.28 mV, because the
+  trim gate's capacitance to vss (the pair's gate and both wire loads, about 55 fF) divides
+  the step against the 10.6 pF hold. At W/L 240 (60 um2) the pair gave -0.12 nA, so it is
+  W/L 120 at 0.45 um, and the receiver's share of the trim line is routed between vrst guards.
+  The step then moved the held voltage by 0.97 mV and the output by -0.072 nA (1.2% of Ib).
+  Most of what is left is the servo's 24 fF wire load on the same line, which is still drawn
+  to vss.
 - **Trim hold not zeroed at ss_cold (finding 41).** At the core's width the trim's reset pair
-  has about 42 Mohm at ss_cold with vrst at 0.56 V, 0.45 ms on the 10.6 pF hold, which leaves
-  11% of the old trim after the 0.98 ms reset. At four times the width it has 14 Mohm (0.15 ms)
-  and leaks 7 fA at ff_hot, 70 C with 20 mV on the hold, about 0.1% FS in 100 ms.
+  has 44 Mohm at ss_cold with vrst at 0.56 V, 0.47 ms on the 10.6 pF hold, which leaves 12% of
+  the old trim after the 0.98 ms reset (``signoff sim benches/blocks/receivers.toml trim_hold
+  --corner ss_cold``). At four times the width it has 14 Mohm (0.15 ms), and its leak with
+  20 mV on the hold at ff_hot, 70 C rises from 3.9 to 6.4 fA, about 0.1% FS in 100 ms.
 
 Reference
 ---------
 
 - **vmid's wake from power-down at ff_hot (finding 37).** A copy of the crossing run at ff,
   70 C and passives at wcs (``signoff sim signoff/crossings.toml function --corner
-  ff_hot_passives_wcs``, run at 1.2 V with the vmid nodes saved) stopped with "timestep too
-  small" at vmid 59 us after pd fell, at the instant en rose. The vmid divider's diodes were
-  four 0.3u/200u devices in series each, and the nodes between them floated on the devices'
-  own charge. In power-down they drifted up with leakage (the bottom node to 0.46 V), and when
-  en snapped the stack's ends back, mid_b1 fell 0.5 V in nanoseconds. The class-AB follower's
-  gates stayed parked and its currents were quiet. In a block bench of the reference with one
-  receiver (``ref_wake``) the same nodes went to -2 V at power-up and stopped the run. Each
-  diode is now one 0.3u/800u device, which leaves vmid within 0.1 mV of where it was. The same
-  copy of the run then passed the wake, and the crossing run read 6.27% FS.
+  ff_hot_passives_wcs``, the vmid nodes saved, run at 1.2 V) stopped with "timestep too small"
+  at vmid 59 us after pd fell, at the instant en rose. The vmid divider's diodes were four
+  0.3u/200u devices in series each, and the nodes between them floated on the devices' own
+  charge. In power-down they drifted up with leakage (the bottom node to 0.46 V), and when en
+  snapped the stack's ends back, mid_b1 fell 0.5 V in nanoseconds. The same copy at 1.32 V ran
+  through, but within 0.1 us of en rising mid_b1 went to -5.8 V and mid_a1 to -2.6 V, while the
+  class-AB follower's gates stayed parked and its currents quiet. A block bench of the
+  reference with one receiver (``ref_wake``) stopped the same way at power-up. Each diode is
+  now one 0.3u/800u device, which leaves vmid where it was. Both copies then pass the wake with
+  mid_tap going straight to vdd/2, ``ref_wake`` reads vmid 0.13 mV off its value before
+  power-down, and the crossing run reads 6.27% FS.
 - **vrst replica at the core's density (finding 34).** The replica was 40u/0.75u, sized for the
   240u devices at 60 nA. It is 15u/0.75u at I0, the density of the 120u/0.75u devices at 80 nA,
   and vrst reads 0.560 V at ss_cold, 0.767 V at tt and 0.993 V at ff_hot (in_dc block bench).
   Until the core is redrawn the replica runs at twice the present devices' density, and
-  function at ff_hot reads 6.50% FS against 2.64% FS with the redrawn core.
+  function at ff_hot reads 6.50% FS against 2.64% FS with the redrawn core. The servo's loads
+  are sized at the replica's density and must move with it (Divider, under Open limits).
 
 Subtractor
 ----------
@@ -459,7 +477,15 @@ Open limits
   2.24% at tt, but vout at ss, 70 C settled 4.4 mV between 5 and 20 ms after ready, and the
   drift row read 2.16% FS against 1% (0.77% with 1u/10u units on a copy of that run). The
   tail stays at 1u/10u and the copy return switch is thick-oxide. What is left at 0.8 Ib is
-  the common gain deficit (above). The figures of the current circuit are in the README.
+  the common gain deficit (above). The trim is now thick-oxide with an output that is zero at
+  zero trim (Receiver), and the divider at ff_hot read 5.83, 6.20 and 6.78% at 0.6, 0.8 and
+  1.0 Ib: flat over the denominator, but with a common error that the vrst replica's change
+  brings with it on the 240u core (10.4% at tt and 15.8% at ss_cold). With the redrawn core it
+  read 5.31% at ff_hot, 6.02% at tt and 11.6% at ss_cold, and the function bench at ss_cold
+  showed a term of about 2.4% FS linear in each input with one sign in both channels. That is
+  the servo's loads sitting off the new vrst (finding 40). With the loads at the replica's new
+  density (four 3.75u/0.75u units, a change to the servo made on a copy), the divider read
+  1.04% at tt, 4.22% at ss_cold and 2.56% at ff_hot, and function 1.41% FS at ss_cold.
 - **Stability.** The least margin at ss_cold, 24.6 deg, is the servo's loop through M5 during
   the M5 null, crossing at 3.5 kHz against the pole of M5's reset pair near 6 kHz at 1.08 V.
   Three attempts slowed that null. Eight I0 units in series (1.25 nA) gave 62 deg at ss_cold,
