@@ -63,13 +63,23 @@ Floating-gate core
   for the 240u device, so after the reset n2 and n6 sit 0.12 V under n4 (0.534 against 0.650 V
   at the origin) and M1 and M7 run 0.12 V of drain away from their diodes. It stays open until
   the replica and the servo's loads follow the new density: with the replica alone re-sized the
-  same bench read 8.12% FS (low range), the servo's loads then sitting above vrst.
+  same bench read 8.12% FS (low range), the servo's loads then sitting above vrst. With the
+  replica, the servo's loads and the receivers' trims merged the static bench at ff_hot read
+  67% FS, from the charge loss below, and 3.50% FS once that was mended.
+- **Charge lost through the gate-side reset switch at the trough.** With the three changes
+  merged the static bench at ff_hot read 67% FS at the low range: after its first point,
+  (-0.9, -0.9) Ib, the origin sat 51 mV high. A copy of the run with fg5 and its midpoint
+  saved showed fg5 rising 0.27 V above its held midpoint at that step (0.22 V settled), at the
+  higher weight, and losing 7 mV of charge. The gate-side switch's well sat on the midpoint, so
+  its source junction was forward-biased and its threshold lowered: a block deck of one pair at
+  ff, 70 C gives 2.2 pA at 0.22 V and 37 pA at 0.3 V, against 90 fA and 0.45 pA with the well
+  on the gate. The copy with the four wells moved to their gates lost 0.13 mV, and the same
+  bench then read 3.50% FS. The gate-side wells now sit on the floating gates in the schematic
+  and the layout.
 - **Function at ff_hot after the weight change.** The function bench at ff_hot read 7.20% FS at
   (+0.9, +0.9) Ib against 4.41% before, with the origin at -1.4% FS, (-0.9, -0.9) Ib at -3.25%
-  FS and the gain at -2.56%. The same circuit's core alone reads 3.45% FS there. A copy with the
-  vrst replica and the servo's loads scaled to the new density stopped with "timestep too small"
-  at vmid after the power-down (ss_cold in that copy: 2.82% FS, gain +1.05%), so the share of
-  the reset levels is not known, and the row stays open.
+  FS and the gain at -2.56%, while vrst and the servo's loads still followed the 240u device.
+  With the replica, the servo's loads and the receivers' trims merged it read 3.83% FS.
 
 Drawn core
 ----------
@@ -111,9 +121,8 @@ Drawn core
   longer simulates. It now changes the layout's capacitor list and rebuilds the layout.
 - **Diode fault too weak after the redraw.** With C_GD at 10 fF, M4's diode input drawn as a
   full Cin overweights n4 by 9 fF, and the function bench read 2.73% FS at tt against 2.26%
-  without the fault, so the planted fault was no longer caught. The fault now also ties M4's cell
-  to vdd onto n4 (17 fF in all), and the function bench reads 5.78% FS at tt. The core bench
-  reads 2.76% and 7.75% FS for the two at tt.
+  without the fault, so that row no longer caught it. The fault is now aimed at the core bench,
+  which reads 3.84% FS at ss_cold and 9.73% FS at ff_hot with it (2.07 and 3.45% without).
 - **THD on the extracted core.** With the same receivers the THD at ss_cold was 1.94% with the
   schematic core and 2.43% with the extracted one. Scaling the gates' wiring to the supplies to
   30% on a copy of the extracted netlist gave 1.87% against 2.07%, so the shields' load on the
