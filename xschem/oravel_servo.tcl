@@ -71,18 +71,22 @@ tgate SOA drive da chop chop_n vdd vss 1u 0.5u
 mos lv_pmos MS drive nulling_n switchmid vdd 0.5u 0.5u 1 "output switch, amplifier side"
 mos hv_pmos MSH switchmid nulling_n vnull switchmid 0.3u 2u 1 "output switch, hold side, long for low leak"
 mos hv_pmos MST switchmid hold_n vrst vrst 0.3u 1u 1 "ties the midpoint to vrst while frozen"
-mim CH vnull hold_zero 100u 100u "15 pF hold"
+mim CH1 vnull hold_zero 100u 100u "half of the 30 pF hold"
+mim CH2 vnull hold_zero 100u 100u "half of the 30 pF hold"
 
 # HOLD ZERO
 # The string in series with the hold places a zero at the pole of M5's reset pair. The pair is
 # pMOS in weak inversion with V_SG at vrst, so at ss_cold it is near 77 Mohm at vrst 0.544 V and
-# its pole with C_T = 1.06 pF near 2 kHz. Eight segments are 4.2 Mohm typical and about 5.5 Mohm
-# at ss_cold (res wcs, 0 C), a zero at 1.9 kHz there. Above the pole (tt, ff_hot) the zero only
-# adds lead. At the freeze it costs about 13 uV, and it carries no current once frozen.
-for {set i 1} {$i <= 8} {incr i} {
+# its pole with C_T = 1.06 pF near 2 kHz. Four segments are 2.1 Mohm typical and about 2.8 Mohm
+# at ss_cold (res wcs, 0 C), a zero at 1.9 kHz there with the 30 pF hold. The hold is 30 pF so
+# that the loop, an integrator once the zero meets the pole, crosses near 2.9 kHz at ss_cold. A
+# 15 pF hold with 4.2 Mohm crossed at 5.4 kHz, where the TIA's R*Cf pole and the core's poles
+# left 55 deg. Above the pole (tt, ff_hot) the zero only adds lead. The string carries no
+# current once frozen, so it adds no drift.
+for {set i 1} {$i <= 4} {incr i} {
     set plus [expr {$i == 1 ? "hold_zero" : "zero[expr {$i - 1}]"}]
-    set minus [expr {$i == 8 ? "vrst" : "zero$i"}]
-    rhigh RZ$i $plus $minus vss 0.5u 160u "520 kohm of the 4.2 Mohm zero resistor"
+    set minus [expr {$i == 4 ? "vrst" : "zero$i"}]
+    rhigh RZ$i $plus $minus vss 0.5u 160u "520 kohm of the 2.1 Mohm zero resistor"
 }
 
 # TRIM LINES
