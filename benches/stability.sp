@@ -128,10 +128,12 @@ if $?reading = 0
     end
     let last = length(time) - 1
     set check = $checks[$number]
-    if $check = ready
+    strcmp is_ready $check ready
+    strcmp is_nulling $check nulling
+    if $is_ready = 0
       let in_phase = v(ready)[last] gt 0.6
     else
-      if $check = nulling
+      if $is_nulling = 0
         let in_phase = v(xdut.nulling)[last] gt 0.6 and v(xdut.rst_fg)[last] gt 0.6
       else
         let in_phase = v(xdut.{$check})[last] gt 0.6 and v(xdut.blank)[last] lt 0.3

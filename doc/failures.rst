@@ -258,6 +258,69 @@ Servo
   core redrawn and the headroom checked at ss_cold, where a diode's drain reaches vdd - 0.23 V
   at -0.9 Ib, and is not built.
 
+- **Loop through M5 at ss_cold.** The rebuilt stability bench put the M5 null at 54.4 deg
+  (crossover 1.9 kHz) at the low range and 59.9 deg at the high range at ss_cold, on the
+  netlists before the zero. M5's reset pair is pMOS in weak inversion with V_SG at vrst: 19 Mohm
+  at the 0.596 V that vrst reads here at ss_cold, and 77 Mohm at 0.544 V, where vrst falls once
+  its replica follows the smaller core devices (single-device operating points at ss, 0 C).
+  With C_T falling from 1.41 to 1.06 pF, the pair's pole moves from about 6 kHz to about 2 kHz.
+  Attempts:
+
+  1. Eight rhigh segments of 0.5u/160u in series with the 15 pF hold (4.2 Mohm typical, about
+     5.5 Mohm at ss_cold), a zero at 1.9 kHz there. On this branch's circuit the M5 null read
+     93.7 deg (low) and 103.1 deg (high) at ss_cold and 108.8 deg at tt, but with a copy of the
+     reference at the new replica (15u/0.75u, vrst 0.560 V at ss_cold) it read 54.5 deg at
+     5.4 kHz. On this branch the loads' diode sits 33 mV under vrst and the loop crossed at
+     3.0 kHz. With the loads matched, the zero cancels the pair's pole, so the loop is an
+     integrator that crosses where the TIA's R*Cf pole and the core's poles take the phase.
+  2. The hold doubled to 30 pF (two 15 pF units) with four segments (2.1 Mohm typical, 2.8 Mohm
+     at ss_cold), the zero at the same 1.9 kHz and the loop gain halved. With the new replica
+     the M5 null read 72.0 deg at 2.9 kHz (low) and 80.7 deg (high) at ss_cold, and 98.6 and
+     102.3 deg on this branch's circuit. Kept.
+
+- **Servo loads against the new vrst replica.** With the replica at 15u/0.75u at I0, the four
+  10u/0.75u units sat 31 to 40 mV above vrst from 0 to 70 C at the three corners (block bench
+  ``tclsh benches/blocks/servo_load.tcl`` on copies of the netlists with that replica). Units
+  at the replica's density (four 3.75u/0.75u) sat 1.7 to 5.1 mV below it, because the servo's
+  tail carries 7 to 14% more than I0/2 against the replica's current, more when hot. A single
+  1u/20u tail in place of the two I0 units carried still more (10 to 20.5 mV below). Units 9%
+  wider than the density gives (4.1u/0.75u, sixteen a side, four in series by four in parallel
+  for area) sit between -1.28 and +1.31 mV, so the 1 mV aim is missed by 0.3 mV at ss_cold,
+  0 C and at ff_hot, 70 C. The spread follows the tail's drift with temperature, not the loads,
+  and stays open. Against this branch's reference (40u/0.75u replica) the same loads sit 33 to
+  45 mV under vrst, so they must land with the new replica.
+
+Stability
+---------
+
+The stability bench judges every feedback loop at operating points read from one transient of
+the whole circuit: the M5, y and x nulls of both ranges, the points (+0.9, +0.9), (-0.9, -0.9)
+and (-0.9, +0.9) Ib in both ranges, and the denominator at 0.6 Ib in divider mode. Each loop is
+broken at the gate of its amplifier input and judged by double injection, at the read state
+held through 1e12 H.
+
+- **Bench on another circuit.** The first bench fed its blocks through ideal buffers and
+  currents and typed levels that the circuit has left (a 60 nA copy diode, node B at 120 nA,
+  clamps of 1u/0.5u at 3/7 of vdd), so its 24.6 deg at ss_cold and 58.8 deg at ff_hot did not
+  describe the circuit. The bench was rebuilt as above. It takes about 9 to 11 min of CPU at
+  one corner, 5.5 min of it the transient.
+- **List index in the control language.** ngspice returns an empty element for
+  ``$list[$stand_in]``, whose index variable has an underscore in its name, while
+  ``$list[$number]`` works. The first full run therefore judged every read at the last read's
+  levels and put the servo's loops nowhere. The bench's index variables have no underscore.
+- **TIA at the low range, vout high.** At ss_cold the TIA loop reads 16.6 deg at (-0.9, -0.9)
+  Ib, 29.3 deg at (+0.9, +0.9) and 35.8 deg in the divider point, against 95.6 deg with vout
+  low. Its gain falls through 0 dB at 96 kHz with 106 deg of margin, then rises to +1.7 dB near
+  400 kHz and falls again at 506 kHz at -163 deg. The closed-loop transimpedance at node A, read
+  at the same operating point with no break, peaks 15 dB over its slope at 500 kHz, so the
+  resonance is in the circuit and not in the method. A 1 ohm short across the low-range Cf
+  switch left it unchanged. At tt the same loop reads 36.9 deg. Open.
+- **vclamp driver during the FG reset.** With the clamps closed on the diode nodes the vclamp
+  follower reads 55.0 to 56.8 deg at ss_cold and about 61 deg at tt, against about 71 deg when
+  they are open. With a copy of the reference at the 15u/0.75u replica, where vrst and with it
+  the floating gates sit 35 mV lower during the reset, it reads 72.2 deg at ss_cold. Open until
+  the replica lands.
+
 Benches
 -------
 
