@@ -239,12 +239,14 @@ else
 
         * PHASE MARGIN
         * The loop must start as negative feedback and fall through 0 dB. A second falling
-        * crossing, where the gain comes back above 1, is judged as well.
+        * crossing, where the gain comes back above 1, is judged as well. The crossings are
+        * counted first, so that no measure is left to fail.
         set name = {$loop}_{$state}
         let start = phase[0]
-        let crossover = -1
-        meas ac crossover when gain=0 fall=1
-        if crossover < 0
+        let points = length(gain)
+        let above = gain gt 0
+        let falls = mean(above[0,points-2] * (1 - above[1,points-1])) * (points - 1)
+        if falls < 0.5
           echo "loop $name has no 0 dB crossing"
           let count = $failures + 1
           set failures = "$&count"
@@ -255,12 +257,11 @@ else
             let count = $failures + 1
             set failures = "$&count"
           else
-            let phase_at = -1000
+            meas ac crossover when gain=0 fall=1
             meas ac phase_at find phase at=crossover
             let margin = 180 + phase_at
-            let second = -1
-            meas ac second when gain=0 fall=2
-            if second > 0
+            if falls > 1.5
+              meas ac second when gain=0 fall=2
               meas ac phase_at find phase at=second
               if 180 + phase_at < margin
                 let margin = 180 + phase_at

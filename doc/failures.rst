@@ -297,7 +297,22 @@ The stability bench judges every feedback loop at operating points read from one
 the whole circuit: the M5, y and x nulls of both ranges, the points (+0.9, +0.9), (-0.9, -0.9)
 and (-0.9, +0.9) Ib in both ranges, and the denominator at 0.6 Ib in divider mode. Each loop is
 broken at the gate of its amplifier input and judged by double injection, at the read state
-held through 1e12 H.
+held through 1e12 H. The least margin of each group over both ranges and every read, with the
+servo's 30 pF hold and 2.1 Mohm zero, on this branch's circuit (extracted core):
+
+========================================  ======  =======  ======
+Loop                                      tt      ss_cold  ff_hot
+========================================  ======  =======  ======
+TIA                                       36.9    16.6     72.7
+Pin regulation, x, y and denominator      76.1    77.8     71.4
+Drain and copy regulation                 79.6    81.1     80.6
+Node B                                    67.0    71.1     61.6
+Servo, M5 null                            111.6   98.6     112.9
+Servo, y null                             86.7    87.3     87.3
+Servo, x null                             85.1    87.1     80.4
+vmid driver                               78.5    76.0     78.6
+vclamp driver                             59.7    55.0     61.8
+========================================  ======  =======  ======
 
 - **Bench on another circuit.** The first bench fed its blocks through ideal buffers and
   currents and typed levels that the circuit has left (a 60 nA copy diode, node B at 120 nA,
@@ -316,8 +331,8 @@ held through 1e12 H.
   resonance is in the circuit and not in the method. A 1 ohm short across the low-range Cf
   switch left it unchanged. At tt the same loop reads 36.9 deg. Open.
 - **vclamp driver during the FG reset.** With the clamps closed on the diode nodes the vclamp
-  follower reads 55.0 to 56.8 deg at ss_cold and about 61 deg at tt, against about 71 deg when
-  they are open. With a copy of the reference at the 15u/0.75u replica, where vrst and with it
+  follower reads 55.0 to 56.8 deg at ss_cold and 59.7 to 60.5 deg at tt, against about 71 deg
+  when they are open. With a copy of the reference at the 15u/0.75u replica, where vrst and with it
   the floating gates sit 35 mV lower during the reset, it reads 72.2 deg at ss_cold. Open until
   the replica lands.
 
