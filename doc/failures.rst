@@ -323,6 +323,9 @@ vclamp driver                             59.7    55.0     61.8
   ``$list[$stand_in]``, whose index variable has an underscore in its name, while
   ``$list[$number]`` works. The first full run therefore judged every read at the last read's
   levels and put the servo's loops nowhere. The bench's index variables have no underscore.
+- **Failed measure.** A ``meas`` for a second 0 dB crossing that found none made signoff report
+  the row as not measured at ss_cold, since a failed measure keeps an old value. The bench now
+  counts the falling crossings first and measures only those that exist.
 - **TIA at the low range, vout high.** At ss_cold the TIA loop reads 16.6 deg at (-0.9, -0.9)
   Ib, 29.3 deg at (+0.9, +0.9) and 35.8 deg in the divider point, against 95.6 deg with vout
   low. Its gain falls through 0 dB at 96 kHz with 106 deg of margin, then rises to +1.7 dB near
