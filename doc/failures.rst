@@ -288,7 +288,9 @@ Servo
   for area) sit between -1.28 and +1.31 mV, so the 1 mV aim is missed by 0.3 mV at ss_cold,
   0 C and at ff_hot, 70 C. The spread follows the tail's drift with temperature, not the loads,
   and stays open. Against this branch's reference (40u/0.75u replica) the same loads sit 33 to
-  45 mV under vrst, so they must land with the new replica.
+  45 mV under vrst, so they must land with the new replica. The function bench at tt read
+  0.38% FS with the zero and the old loads, 3.76% FS on this branch, and 1.52% FS with the
+  new loads and a copy of the reference at the new replica.
 
 Stability
 ---------
