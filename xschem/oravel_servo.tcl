@@ -63,10 +63,10 @@ tgate SOB drive db chop_n chop vdd vss 1u 0.5u
 tgate SOA drive da chop chop_n vdd vss 1u 0.5u
 
 # M5 LINE
-# The hold capacitor sits between vnull and vrst, so vnull starts at vrst and only the
-# correction is integrated. The output switch is a series pair whose midpoint is tied to vrst
-# once hold has closed, a cycle after the pair opens, so the switch beside the capacitor sees
-# only the held correction and stays dark while the disabled amplifier output rises to vdd.
+# The hold sits between vnull and vrst through the zero string, so vnull starts at vrst and
+# only the correction is integrated. The output switch is a series pair whose midpoint is tied
+# to vrst once hold has closed, a cycle after the pair opens, so the switch beside the capacitor
+# sees only the held correction and stays dark while the disabled amplifier output rises to vdd.
 # Both wells sit on the switch's own side.
 mos lv_pmos MS drive nulling_n switchmid vdd 0.5u 0.5u 1 "output switch, amplifier side"
 mos hv_pmos MSH switchmid nulling_n vnull switchmid 0.3u 2u 1 "output switch, hold side, long for low leak"
