@@ -462,7 +462,11 @@ vclamp driver                             59.7    55.0     61.8
   400 kHz and falls again at 506 kHz at -163 deg. The closed-loop transimpedance at node A, read
   at the same operating point with no break, peaks 15 dB over its slope at 500 kHz, so the
   resonance is in the circuit and not in the method. A 1 ohm short across the low-range Cf
-  switch left it unchanged. At tt the same loop reads 36.9 deg. Open.
+  switch left it unchanged. At tt the same loop reads 36.9 deg. A small-step transient in a
+  copy of the function run at ss_cold (0.3 nA for 30 us into node A at (-0.9, -0.9) Ib, 1 us
+  maximum step) showed a smooth response with about 30% overshoot and no ringing, but that
+  step cannot resolve 500 kHz, so it neither confirms nor clears the reading. No attempt on the
+  TIA has been made yet. Open.
 - **vclamp driver during the FG reset.** With the clamps closed on the diode nodes the vclamp
   follower reads 55.0 to 56.8 deg at ss_cold and 59.7 to 60.5 deg at tt, against about 71 deg
   when they are open. With a copy of the reference at the 15u/0.75u replica, where vrst and with it
@@ -537,6 +541,18 @@ Benches
   13,774, since nearly all of them fall in the reset sequence. drift_long with 10 ms steps
   stopped at 0.46 s with "timestep too small" at vmid. Both benches keep 100 us.
 
+Supply after reset
+------------------
+
+- **Supply step after the reset (findings 32 and 47).** The supply bench on the circuit before
+  the repairs (merged devices, vb on vclamp, the old trim) read 12.7% FS at ss_cold after the
+  step from 1.08 to 1.32 V, at (+0.9, +0.9) Ib, and 13.1% FS at ff_hot after the step from
+  1.32 to 1.08 V, at (-0.9, +0.9) Ib. With vb on vdd and the trims that give zero output at
+  zero trim it reads 3.08% FS at ss_cold and 3.84% FS at ff_hot, both ways (``signoff sim
+  signoff/oravel.toml supply`` on the merged circuit). What is left of the trims' move is the
+  trim gate's capacitance to vss dividing the step against its hold (``trim_supply`` block
+  bench). Met.
+
 Open limits
 -----------
 
@@ -553,7 +569,11 @@ Open limits
   that layout was not taken. Not met on the extracted core.
 - **bw_high at ss_cold.** 31.8 kHz on the first circuit, 32.0 kHz with the new subtractor and
   receivers, 36.1 kHz with the high-range Cf cut from 0.65 to 0.45 pF. Probes put the slow poles
-  at the M4 diode node and the K mirror's input. Not met.
+  at the M4 diode node and the K mirror's input. With the input weight raised to 0.35 the old bench read 40.9 kHz at ss_cold.
+  The bench now drives each input about its origin with the other at 0.9 Ib, where the trough
+  helps less than at the old 0.5 Ib point, and normalises to a settled step: 34.7 kHz at ss_cold
+  (58.7 at tt, 85.5 at ff_hot), with the gain at 0.78 at 30 kHz and 0.45 at 60 kHz, two poles
+  near 40 kHz. Not met.
 - **Divider.** Before the nulls the remaining error was a term linear in the inputs (7.9% at tt).
   With the nulls the sign-off run read 7.54% at tt, 3.92% at ss_cold and 20.1% at ff_hot.
   Drain ammeters on copies of the divider run at ff_hot found thin-oxide mirrors carrying only

@@ -117,42 +117,49 @@ are missing.
 
 ## Design
 
-- **Core** (`oravel_core`, drawn). Seven 240u/0.75u sg13_hv_pmos devices run at 80 nA in both
-  ranges. M1, M3 and M7 share the floating gates of M2, M4 and M6, and M5's gate carries a
-  dummy. Each pair is one diffusion of 32 fingers with end dummies, drains ordered ABBA. The
-  input capacitors are 7.6u cap_cmim units in a 5 x 7 common-centroid array, four units to an
-  input of 351 fF. Diode inputs are Cin - C_GD with C_GD put back to vdd, where C_GD is 19.3 fF
-  read from the drawn device (overlap with pre_layout=0 plus the drain wiring). Every gate is
-  reset through a series pair of sg13_hv_pmos switches whose midpoint is held at the line once
-  the pair opens. The layout is written by `layout/oravel_core.tcl` (Magic) and its picture is
-  `doc/oravel_core_layout.png`.
+- **Core** (`oravel_core`, drawn). Seven 120u/0.75u sg13_hv_pmos devices (W/L 160) run at
+  80 nA in both ranges. M1, M3 and M7 share the floating gates of M2, M4 and M6, and M5's gate
+  carries a dummy. Each pair is one diffusion of 16 fingers of 15u with end dummies, drains
+  ordered ABBA. The input capacitors are 7.6u cap_cmim units in a 5 x 7 common-centroid array,
+  four units to an input of 351 fF. Each gate line runs between the tracks of its own two
+  inputs, so its wiring adds to its inputs alike and no vdd shield is needed, and the input
+  weight w is 0.351 to 0.375 (core bench, extracted). Diode inputs are Cin - C_GD with C_GD put
+  back to vdd (a 7.19u part-unit and a 2.18u cell), where C_GD is 10.2 fF read from the drawn
+  device's own extraction. vb, the bias devices' second inputs, is tied to vdd, so the loop
+  follows the supply after the reset. Every gate is reset through a series pair of
+  sg13_hv_pmos switches whose midpoint is held at the line once the pair opens, and the
+  gate-side switch's well sits on the floating gate. The layout is written by
+  `layout/oravel_core.tcl` (Magic) and its picture is `doc/oravel_core_layout.png`.
 - **Signal receivers** (`oravel_in`, x and y). A common-gate pMOS under a small amplifier holds
   the pin at vmid. Ib and a standing Ib are added at the pin, and the standing part is returned
   at the output, so the pin device and the K mirror never run below 1.1 Ib. The K mirror (8 at
-  the low range, 2 at the high range) is cascoded sg13_lv_nmos, and an amplifier holds the
-  output units' drains at the input unit's level. Each receiver has a test-current switch
-  (+-Ib/2 from pden units) and a trim transconductor on a held 10.6 pF gate, adding up to
-  +-Ib/2 ahead of the K mirror.
+  the low range, 2 at the high range) is cascoded sg13_lv_nmos in 1.6u/25u units under a 3u/2u
+  output cascode, and an amplifier holds the output units' drains at the input unit's level.
+  Each receiver has a test-current switch (+-Ib/2 from pden units) and a trim on a held 10.6 pF
+  gate: a thick-oxide pair at W/L 120 on a thick-oxide tail of 9/16 Iden, one side mirrored
+  into x and the other out of it, so the trim adds nothing at zero trim and up to +-Ib/2 at
+  full steer, whatever the supply does after the reset.
 - **Denominator receiver** (`oravel_den`). The same pin regulation and K mirror with long units
   (2u/80u, four times the area) and no standing bias, its copy units' drains held at the input
   unit's level by their own amplifier. It is muted in multiplier mode, where it gives M2
   K*Ib from pden, and in divider mode it takes the iden pin and its copy feeds pden. Its input
   and copy units are 2.035u wide, so its K is 1.72% under the signal receivers' and the
-  product's gain 1.75% higher: that centres the loop's own gain error, -0.7% at ss_cold to
-  -4.2% at ff_hot, which comes from the diodes' drain-induced barrier lowering.
+  product's gain 1.75% higher.
 - **Subtractor** (`oravel_sub`). A common-gate pMOS in its own well holds node B at vmid over a
   self-cascode nMOS mirror that sinks node B's current from node A.
 - **TIA** (`oravel_tia`). A two-stage Miller OTA with a 3.1 Mohm rhigh string (six segments of
   0.5u/160u) and Cf of 1.98 pF at the low range and 0.45 pF at the high range.
 - **Servo** (`oravel_servo`). One integrator of vout - vmid with an 8u/16u input pair. Its
   output goes to M5's reset line during the FG reset, then to the y trim and the x trim, each
-  through its own series pair with a held midpoint. It runs on a 5 nA tail in all three nulls,
-  and its mirror loads, each four 10u/0.75u units, sit at the vrst replica's density, so the
-  diode sits at the held lines' level. In the trim nulls its mirror is swapped with the test
-  current's sign.
+  through its own series pair with a held midpoint. It runs on a 5 nA tail in all three nulls.
+  Its mirror loads, each sixteen 4.1u/0.75u units, sit at the vrst replica's density, so the
+  diode sits within 1.3 mV of the held lines. M5's hold is 30 pF with a 2.1 Mohm rhigh string
+  in series, whose zero sits at the pole of M5's reset pair. In the trim nulls its mirror is
+  swapped with the test current's sign.
 - **Reference** (`oravel_ref`). A weak-inversion beta multiplier with start-up gives I0 = 10 nA,
-  Ib, the bias lines, class-AB vmid and vclamp followers, the vrst replica and ibout. vclamp sits
-  at vdd/2 like vmid, so the diode nodes rest at the copies' drain level at the origin.
+  Ib, the bias lines, class-AB vmid and vclamp followers, the vrst replica (15u/0.75u at I0, the
+  core's density) and ibout. vmid comes from two long single diodes, whose wake from power-down
+  no longer drives floating series nodes outside the rails. vclamp sits at vdd/2 like vmid.
 - **Sequencer** (`rtl/oravel_seq.sv`). The sequence below, under ngspice's d_cosim with Icarus
   in every bench, its outputs reaching the analog blocks through sg13g2_buf_1 cells.
 
@@ -189,9 +196,42 @@ ramp in transient and runs the sequencer's reset. Each bench's measurement is a 
 time counts from one sequence length in the harness.
 
 The drawn core has its own configuration with one bench, `benches/core.sp`: the core alone, its
-diode nodes fed K*(Ib + Iin) through the receivers' output admittance (`benches/blocks/in_output.sp`)
-and nodes A and B held at vmid through 5 kohm. `layout/rules.py` measures LU.b and the
-wide-metal spacing on the core's GDS (`make rules`), with drawn cases in `tests/rules_tests.py`.
+vclamp, vrst and vmid taken from the reference's netlist, its diode nodes fed K*(Ib + Iin)
+through the receivers' output admittance (`benches/blocks/in_output.sp`) and nodes A and B held
+at vmid through 5 kohm. It prints the core's error, its gain, and the input weight as the
+circuit sees it (the move of fg5 over the move of n4 + n6 between (-0.9, -0.9) and (+0.9, +0.9)
+Ib). `layout/rules.py` measures LU.b and the wide-metal spacing on the core's GDS (`make rules`),
+with drawn cases in `tests/rules_tests.py`.
+
+The measured definitions that the rows depend on:
+
+- **Bandwidth** (`benches/bw.sp`). Each input in turn is driven about its origin with the
+  other at 0.9 Ib, at both ranges. Bursts of 0.05 Ib at each frequency are projected on their
+  own sine and cosine and normalised to the larger of K*R*dI*0.9 (R from the replica, Ib read at
+  ibout) and a step of the same size settled for 250 us. The worse input gives the row. The
+  stimulus and the measurement are generated from one schedule by `benches/bw_schedule.tcl`.
+- **Drift.** The largest excursion of vout from its value 1 ms after ready over the whole
+  window, not the difference of two points.
+- **Start-up** (`benches/startup.sp`). The whole circuit from the supply ramp: the time at
+  which ibout and the three diode feeds into the core (zero-volt ammeters in the top level)
+  last enter their 2% bands, and the same after a power-down (`wake_us`).
+- **Feedthrough.** Both ranges in one run, a range change restarting the nulls, the worse range
+  printed.
+- **Supply** (`benches/supply.sp`, the project's own row `supply_step`). After the reset the
+  supply moves 0.24 V toward the other end of its range over 1 ms (up from 1.08 V at ss_cold,
+  down from 1.32 V at ff_hot), and the origin and the four quadrant points are read. A
+  power-down then starts a new reset at the moved supply, the supply returns, and the points
+  are read again. The worse of the two ways is the figure.
+- **Stability** (`benches/stability.sp`). The whole circuit as built runs both sequences in one
+  transient and stops at 13 reads: inside each null of both ranges, at three quadrant points
+  of both ranges and at the divider's 0.6 Ib point. Each read is loaded again through the noise
+  bench's DC stand-in, and every loop is broken at the gate of its amplifier's input
+  (`benches/stability_breaks.tcl` writes the broken copies) and judged by double injection.
+  Each loop's margin is printed, and the least is the row's figure.
+- **The sequencer's power** comes from the flow at tt after ready (`flow/run.sh`,
+  `flow/power_figures.sh`), with the clock running and with it stopped. d_cosim draws no supply
+  current, so the power bench reads the analog blocks alone.
+
 The noise bench runs the reset in transient with the sequencer cosimulated, then loads the same
 deck a second time with the sequencer replaced by sources at the read levels and every other
 node held at its read voltage through 1e12 H, and runs .op and .noise there (`benches/noise_op.sp`,
@@ -200,17 +240,20 @@ short at the operating point and open in the noise band. It is an estimate from 
 ngspice has no periodic noise analysis.
 
 The leak of one reset pair (`benches/leak.sp`, run by
-`signoff sim signoff/oravel.toml leak --corner CORNER --at temp=70`, schematic) against the
-voltage between the gate and its held midpoint, as current into the gate in fA:
+`signoff sim signoff/oravel.toml leak --corner CORNER --at temp=70`, schematic, with the
+gate-side well on the gate) against the voltage between the gate and its held midpoint, as
+current into the gate in fA:
 
 | Corner at 70 C | 0 mV | 27 mV | 54 mV | 60 mV |
 |---|---|---|---|---|
-| ss (1.08 V) | 0.00 | -1.32 | -3.39 | -4.01 |
-| ff (1.32 V) | 0.00 | -1.97 | -5.48 | -6.61 |
+| ss (1.08 V) | 0.00 | -0.96 | -1.76 | -1.93 |
+| ff (1.32 V) | 0.00 | -1.40 | -2.69 | -2.98 |
 
 After a reset the four gates sit about 0, 27, 27 and 54 mV from their lines at the drift
 bench's point. The part of the leak that does not cancel round the loop, L(0) + L(54) - 2 L(27),
-is -0.75 fA at ss and -1.54 fA at ff, against the plan's 1.5 fA.
+is +0.16 fA at ss and +0.11 fA at ff, against the plan's 1.5 fA. Under the signal a gate moves
+much further from its midpoint (fg5 up to 0.38 V above it at the trough at ff_hot), which is
+why the gate-side well sits on the gate (`doc/failures.rst`).
 
 ## Records outside CI
 
