@@ -483,7 +483,8 @@ Benches
   small" at vmid 45 us after pd falls at ff_hot. Tighter abstol and vntol let it finish
   (14.9% FS) but took 2 min 43 s, over the limit for one bench, so they are not set. With
   the receivers' pins held at vmid by thick-oxide amplifier loads, the same bench finishes at
-  ff_hot without them (6.1% FS before the offset nulls).
+  ff_hot without them (6.1% FS before the offset nulls). The cause was found later in the vmid divider's
+  floating series nodes (Reference, "vmid's wake from power-down at ff_hot").
 - **Error lines unseen by the test runner.** The runner's pattern used ``\b``, which is a
   backspace in Tcl, so ngspice's ``Error`` lines never matched and the cases that must fail
   failed only through a missing figure. It now uses ``\y``.
