@@ -535,6 +535,11 @@ Benches
   (4.2 ms an iteration, 2.8 iterations a point), so neither option nor solver can give the
   twofold saving that the 30-minute aim needs. Open.
 
+- **xtrtol after the wake was mended.** With vmid's divider mended, xtrtol=7 no longer stops
+  the function or static benches at ff_hot. On a trial copy of the configuration the function
+  bench at tt took 171 s of CPU against 178 s without it (1.36 against 1.24% FS), and the static
+  bench at ff_hot finished at 3.59% FS against 3.50%, with no clear saving while the machine was
+  shared. The option is not set.
 - **Longer steps after ready in the drift benches.** With the maximum step raised from 100 us
   to 1 ms the drift bench at tt, 70 C read 13.8% FS against 0.50% FS with 100 us (a copy of
   the same run with vout written out): vout crept 31 mV over 50 ms, because the floating

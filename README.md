@@ -257,7 +257,7 @@ why the gate-side well sits on the gate (`doc/failures.rst`).
 
 ## Records outside CI
 
-Three records take hours, so they are make targets outside CI. Each names the commit it ran on.
+Five records take hours, so they are make targets outside CI. Each names the commit it ran on.
 
 **Feedthrough by block group** (`make feedthrough-breakdown JOBS=4`, `benches/breakdown.tcl`):
 the feedthrough row at ss_cold, 30 samples, with mismatch kept in one group of blocks and
@@ -318,8 +318,9 @@ in `signoff/pending`.
 
 ## Not yet done
 
-`signoff/pending` holds every row that is not met and every part that is not built yet: THD,
-bw_high and stability at ss_cold, the divider at ff_hot, the crossings' misses, the stretch
-row drift_1s, the Verilog-A model and its fault, and the bench speed, which puts every
-whole-circuit bench over 2 minutes at one corner since the nulls and the sign-off run over
-the 30-minute aim.
+`signoff/pending` holds every row that is not met and every part that is not built yet:
+bw_high at ss_cold, stability (the TIA at the low range with vout high, and the vclamp driver
+during the FG reset), the stretch row drift_1s, the Verilog-A model, its fault and the
+datasheet, the crossings (not rerun on this circuit), the power with the sequencer's clock
+running, the servo's load level and the trim tail's headroom against the plan's figures, and
+the bench time against the 30-minute aim.
