@@ -34,6 +34,8 @@ vs3 s3 0 0
 * replaced by sources, and the second pass takes the op and the noise in that circuit.
 
 .control
+* The receiver side of each ammeter on the diode feeds stays unheld (noise_pins.tcl).
+set ammeter_sides = ( n2_feed n4_feed n6_feed )
 set control_lines = ( en mute clamp rst_fg rst_line hold nulling inject_x inject_y chop blank
 + drive_y tie_y drive_x tie_x range_q div_q )
 
@@ -49,7 +51,7 @@ if $?dc_stand_in = 0
   if ready_read > 0.6
     * wrnodev rounds to six significant digits, about 1 uV here.
     wrnodev noise_read.ic
-    shell tclsh $ROOT/benches/noise_pins.tcl noise_read.ic noise_pins.spice $control_lines
+    shell tclsh $ROOT/benches/noise_pins.tcl noise_read.ic noise_pins.spice $control_lines -- $ammeter_sides
     set dc_stand_in
     source benches/noise_op.sp
   else

@@ -76,6 +76,8 @@ vs3 s3 0 pwl(0 1 {t_start+0.3m} 1 {t_start+0.31m} 0.6 {t_switch} 0.6 {t_switch+1
 * current.
 
 .control
+* The receiver side of each ammeter on the diode feeds stays unheld (noise_pins.tcl).
+set ammeter_sides = ( n2_feed n4_feed n6_feed )
 set control_lines = ( en mute clamp rst_fg rst_line hold nulling inject_x inject_y chop blank
 + drive_y tie_y drive_x tie_x range_q div_q )
 set states = ( m5_low y_low x_low pp_low nn_low np_low den_low m5_high y_high x_high pp_high
@@ -163,7 +165,7 @@ if $?reading = 0
     set home_plot = $curplot
     foreach reading 1 2 3 4 5 6 7 8 9 10 11 12 13
       set state = $states[$reading]
-      shell tclsh $ROOT/benches/noise_pins.tcl state_{$state}.ic stability_pins.spice $control_lines
+      shell tclsh $ROOT/benches/noise_pins.tcl state_{$state}.ic stability_pins.spice $control_lines -- $ammeter_sides
       source benches/stability_op.sp
       remcirc
       setplot $home_plot

@@ -535,6 +535,10 @@ Benches
   (4.2 ms an iteration, 2.8 iterations a point), so neither option nor solver can give the
   twofold saving that the 30-minute aim needs. Open.
 
+- **Ammeters against the DC stand-in.** With zero-volt ammeters on the diode feeds the noise
+  bench's operating point failed at tt (singular matrix at the holds of n2 and n6_feed): each
+  ammeter closed a loop of voltage sources and 1e12 H holds. The far side of each ammeter is now
+  left unheld by ``noise_pins.tcl``, in the noise and stability benches.
 - **xtrtol after the wake was mended.** With vmid's divider mended, xtrtol=7 no longer stops
   the function or static benches at ff_hot. On a trial copy of the configuration the function
   bench at tt took 171 s of CPU against 178 s without it (1.36 against 1.24% FS), and the static
