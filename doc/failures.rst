@@ -582,7 +582,7 @@ Open limits
   at the M4 diode node and the K mirror's input. With the input weight raised to 0.35 the old bench read 40.9 kHz at ss_cold.
   The bench now drives each input about its origin with the other at 0.9 Ib, where the trough
   helps less than at the old 0.5 Ib point, and normalises to a settled step: 34.7 kHz at ss_cold
-  (58.7 at tt, 85.5 at ff_hot), with the gain at 0.78 at 30 kHz and 0.45 at 60 kHz, two poles
+  (51.4 at tt, 85.5 at ff_hot), with the gain at 0.78 at 30 kHz and 0.45 at 60 kHz, two poles
   near 40 kHz. Not met.
 - **Divider.** Before the nulls the remaining error was a term linear in the inputs (7.9% at tt).
   With the nulls the sign-off run read 7.54% at tt, 3.92% at ss_cold and 20.1% at ff_hot.

@@ -316,6 +316,43 @@ ff_hot_low, where the loop's gain error (-3.3%) is not centred by the denominato
 stability and divider misses are those of the locked corners. None is mended yet; they stand
 in `signoff/pending`.
 
+**Bandwidth against the operating point** (`make bw-operating-point JOBS=4`, commit efdf5c1):
+the bandwidth bench with the driven input about -0.85 to +0.85 Ib and the other at 0.9 Ib, the
+worse input, whole circuit with the extracted core, in kHz. Where the gain is already under
+-3 dB at the lowest burst (12 kHz low, 30 kHz high) the bench gives no figure; the table then
+gives the bound and the other range's crossing read from the same run's gains.
+
+| Driven input | tt low | tt high | ss_cold low | ss_cold high | ff_hot low | ff_hot high |
+|---|---|---|---|---|---|---|
+| -0.85 Ib | 13.6 | < 30 | < 12 | < 30 | 23.2 | 32.8 |
+| -0.5 Ib | 19.3 | 36.9 | 13.6 | < 30 | 32.6 | 64.7 |
+| 0 (the row) | 21.9 | 51.4 | 14.8 | 34.7 | 34.7 | 85.5 |
+| +0.5 Ib | 22.5 | 59.3 | 14.9 | 40.7 | 35.2 | 94.6 |
+| +0.85 Ib | 22.7 | 61.0 | 14.8 | 43.8 | 35.4 | 97.8 |
+
+The trough's pole falls with its current, so the bandwidth falls toward -0.9 Ib, where the
+driven diode carries 0.1 K*Ib.
+
+**Supply steps after the reset** (`make supply-steps JOBS=3`, commit efdf5c1): the supply bench
+at five steps, both ways, whole circuit with the extracted core, worst point in % FS. "Away"
+is reset at the corner's supply and read after the step, "back" is reset at the moved supply
+and read after the return.
+
+| Step | ss_cold away (up) | ss_cold back (down) | ff_hot away (down) | ff_hot back (up) |
+|---|---|---|---|---|
+| 0.02 V | 1.37 | 1.50 | 3.58 | 3.85 |
+| 0.05 V | 1.34 | 1.26 | 3.51 | 3.77 |
+| 0.10 V | 1.38 | 1.15 | 3.43 | 3.82 |
+| 0.15 V | 1.99 | 1.64 | 3.34 | 3.82 |
+| 0.24 V | 3.08 | 2.75 | 3.29 | 3.84 |
+
+Every step up to the full 0.24 V range meets 5% FS both ways at both corners. The figures include the circuit's own error at that corner
+(function 1.41% FS at ss_cold and 3.52% at ff_hot), so no step meets 1% FS in absolute terms.
+What the step itself adds, against the 0.02 V step, stays under 1% FS both ways up to 0.15 V at
+ss_cold (0.62 points) and at every step at ff_hot; the 0.24 V step adds 1.71 points at ss_cold
+going up. A supply monitor that asks for a new reset after about 0.15 V keeps the step's share
+under 1% FS.
+
 ## Not yet done
 
 `signoff/pending` holds every row that is not met and every part that is not built yet:
