@@ -260,17 +260,21 @@ in ``signoff/pending``.
        the supply sensitivity all scale with 1/w
      - Blocks thd and bw_high
      - FG devices 120u/0.75u (W/L 160), gate lines guarded by their own inputs, nothing extra on
-       the diode nodes; the weight printed by the core bench from the extracted core
+       the diode nodes; w 0.351 to 0.375 printed by the core bench from the extracted core. The
+       gates then swing further from their held midpoints, so the gate-side reset switches'
+       wells moved onto the gates
      - core bench (weight, core_static); thd, bw, static on the redrawn core
    * - 38
      - The servo's loop through M5 crosses near its reset pair's pole at ss_cold
      - Blocks stability
-     - A kit rhigh in series with the hold, its zero placed at that pole
+     - A kit rhigh string of 2.1 Mohm in series with a 30 pF hold, its zero at the pair's pole
+       (about 1.9 kHz at ss_cold), crossing near 2.9 kHz; the servo's loops read 72 to 113 deg
      - stability bench at every corner
    * - 39
      - 'timestep too small' at vmid after power-down at ff_hot in three circuits
      - Risks function at ff_hot; blocked the divider repair
-     - Cause found from vmid and the class-AB follower's currents and mended in the circuit
+     - The vmid divider's series nodes floated on their own charge in power-down and were driven
+       outside the rails at the wake; each divider diode is now one long device
      - static bench (reads the high range after a power-down) at ff_hot; startup bench's wake
    * - 40
      - CI took 56 minutes on 8 cores, feedthrough's 30 samples 43% of it
@@ -292,7 +296,8 @@ in ``signoff/pending``.
      - A smaller FG device lowers vrst about 35 mV at ss_cold, so the servo's loads would sit about
        35 mV above the held lines
      - Breaks static_error
-     - Loads re-sized with the replica, to sit within 1 mV of the held lines
+     - Loads re-sized with the replica (sixteen 4.1u/0.75u units a side); they sit within 1.3 mV,
+       against 1 mV, because the tail runs 7 to 14% over I0/2 (listed as open)
      - servo load block bench; function and static at every corner
    * - 44
      - The reset pairs rise to about 76 Mohm at the lower vrst: M5's line pole falls under the
@@ -342,5 +347,7 @@ in ``signoff/pending``.
      - The gain error at ff_hot was credited to DIBL, which the kit puts at 1.35% of the core
        alone's -3.2%
      - Weakens the plan's reasoning
-     - The core bench prints its gain at every corner before and after the weight change
+     - The core bench prints its gain at every corner: -2.95% at ff_hot before the weight change,
+       -2.05% after, of which the diodes' DIBL is about 1.18%; moderate inversion, the gate
+       capacitance's nonlinearity and gate leak were ruled out, and the rest is not found
      - core bench's gain figure at ff_hot
