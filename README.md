@@ -84,7 +84,7 @@ the IHP SG13G2 PDK under `$PDK_ROOT`):
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the netlists, the layout and the sequencer, runs every typical-corner bench and prints one table of rows, figures and limits; it fails only where a bench could not run |
+| `make typical` | builds the netlists, the layout and the sequencer, runs every typical-corner bench side by side on the machine's cores, saying which bench is running, and prints one table of rows, figures and limits; it fails only where a bench could not run |
 | `make test` | runs the tests of the project's own measurement code |
 
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` on both
@@ -290,7 +290,8 @@ product's gain spread over mismatch is far larger than its spread over the corne
 denominator receiver's and the signal receivers' K ratios and Ib are its likely sources, and
 no breakdown of it by block has been run.
 
-**Crossings** (`make crossings JOBS=2`, corners in `signoff/crossings.toml` and
+**Crossings** (not rerun since the redrawn core, the new trims and the servo's zero;
+`make crossings JOBS=2`, corners in `signoff/crossings.toml` and
 `signoff/crossings_core.toml`): each block's shortest bench once at ss, 1.32 V, 0 C
 (ss_cold_high); ff, 1.08 V, 70 C (ff_hot_low); ss, 1.08 V, 0 C with resistors and capacitors at
 their best case (ss_cold_passives_bcs); and ff, 1.32 V, 70 C with them at their worst case
