@@ -28,54 +28,80 @@ offset that is linear in one input is nulled at each reset, with no stored code.
 
 ## Results
 
-Figures from one `.ci/run` in a clean clone of commit c20db02 on 2026-12-24
-(`signoff run signoff/oravel.toml`), with the extracted core and the schematics of every other
-block (signoff labels these rows "schematic" because the other leaves are), at the locked
-corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow process and passives) and ff_hot
-(1.32 V, 70 C, fast). That run shared the machine with the records outside CI, and its static
-run at ff_hot was stopped by signoff's 30-minute limit; the static figure at ff_hot is from
-`signoff sim signoff/oravel.toml static --corner ff_hot` on the same circuit. Rows that name no
-range give the worse of the two ranges. The core alone, extracted, is from
-`signoff run signoff/oravel_core.toml` in the same run.
+Figures from one `.ci/run` in a clean clone of commit a866ff7 on 2026-12-25, with an empty HOME,
+alone on 8 cores: rc 0 in 54 min (3,247 s, 393 CPU-minutes). The whole circuit
+(`signoff run signoff/oravel.toml`) ended SIGNOFF OPEN, every failing row being on the pending
+list; the drawn core alone (`signoff run signoff/oravel_core.toml`) ended SIGNOFF PASS. Every
+whole-circuit figure is the extracted core with the schematics of every other block (signoff
+labels these rows "schematic" because the other leaves are), at the locked corners: tt (1.2 V,
+27 C), ss_cold (1.08 V, 0 C, slow process and passives) and ff_hot (1.32 V, 70 C, fast). Rows
+that name no range give the worse of the two ranges. Later commits change only documents.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, four quadrants and origin | <= 5% FS | 0.26 | | | met |
-| function | <= 5% FS | 0.26 | 2.75 | 4.41 | met |
-| static_error | <= 5% FS | 0.47 | 4.21 | 4.58 (single run) | met |
-| thd, low range | <= 2% | 1.80 | 2.62 | 1.31 | missed at ss_cold |
-| bw_low | >= 12 kHz | 18.8 | 18.3 | 35.7 | met |
-| bw_high | >= 40 kHz | 53.3 | 35.8 | 92.3 | missed at ss_cold |
-| feedthrough, mean + 3 sigma of 30 samples | <= 10% FS | | 8.03 | | met |
-| divider_error | <= 5% | 4.43 | 4.79 | 11.8 | missed at ff_hot |
-| drift, 1 ms to 100 ms, 70 C | <= 1% FS | | 0.03 | 0.18 | met |
-| power, low range | <= 1.5 uW | 1.43 | | | met |
-| stability, least phase margin | >= 60 deg | 66.9 | 24.6 | 58.8 | missed at ss_cold and ff_hot |
-| startup | <= 500 us | 77.5 | 106.9 | 41.9 | met |
-| dynamic_range (stretch) | >= 40 dB | 48.7 | | | met |
-| drift_1s (stretch), 70 C | <= 1% FS | | 104.8 | 44.3 | missed |
+| function_tt, four quadrants and origin | <= 5% FS | 1.24 | | | met |
+| function | <= 5% FS | 1.24 | 1.41 | 3.52 | met |
+| static_error | <= 5% FS | 1.72 | 1.24 | 3.51 | met |
+| thd, low range | <= 2% | 1.26 | 1.63 | 1.29 | met |
+| bw_low | >= 12 kHz | 21.9 | 14.8 | 34.7 | met |
+| bw_high | >= 40 kHz | 51.4 | 34.7 | 85.5 | missed at ss_cold |
+| feedthrough, both ranges, mean + 3 sigma of 30 samples | <= 10% FS | | 6.10 | | met |
+| divider_error | <= 5% | 1.54 | 4.33 | 3.28 | met |
+| drift, 1 ms to 100 ms, 70 C, largest excursion | <= 1% FS | | 0.65 | 0.21 | met |
+| power, low range, analog blocks | <= 1.5 uW | 1.42 | | | met |
+| stability, least phase margin | >= 60 deg | 32.4 | 15.2 | 50.3 | missed |
+| startup, whole circuit | <= 500 us | 250 | 385 | 234 | met |
+| supply_step (project's row), both ways | <= 5% FS | | 3.08 | 3.84 | met |
+| dynamic_range (stretch) | >= 40 dB | 48.6 | | | met |
+| drift_1s (stretch), 70 C | <= 1% FS | | 6.65 | 17.2 | missed |
 | model_thd | <= 0.3 pp | | | | no model yet |
 | logic_bench, failed checks | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
 | flow_setup, worst slack | >= 0 ns | 18308 | | | met |
 | flow_hold, worst slack | >= 0 ns | 0.104 | | | met |
 | flow_drc, route violations | 0 | 0 | | | met |
-| core_static, core alone (extracted) | <= 5% FS | 2.49 | 2.37 | 4.03 | met |
+| core_static, core alone (extracted) | <= 5% FS | 2.83 | 1.73 | 3.94 | met |
 
-The feedthrough row is 8.03% FS at mean plus 3 sigma of 30 samples at ss_cold. The drawn core
-has zero DRC errors and matches its schematic. The project's own rule script reads 2.2 um as the
-farthest N+ area from a substrate tie (LU.b, 20 um) and 0.40 um as the least spacing beside a
-wide Metal2 to Metal4 line. All three planted faults are caught: the diode input left at full
-Cin (function_tt), the hold closing on rst_line's edge (logic bench) and the clamps' substrate
-tie too far (the core's rule check). The sign-off run took 95 minutes while it shared the
-machine, and 56 minutes on 8 cores alone before the static bench's longer holds.
+The drawn core has zero DRC errors and matches its schematic, and its input weight w, printed by
+the core bench from the extracted netlist, is 0.364 at tt, 0.375 at ss_cold and 0.352 at ff_hot
+(0.252 before the redraw); the core alone's gain is -1.77, -1.42 and -2.21%. Feedthrough per
+range over the 30 samples: low range mean 2.47, sigma 1.27% FS, high range mean 2.02, sigma
+0.87% FS. All three planted faults are caught: the diode input drawn at full Cin (the core
+bench), the hold closing on rst_line's edge (logic bench) and the clamps' substrate tie too far
+(the core's rule check).
 
-The function bench also prints the gain of its four quadrant points: +0.12% at tt, +1.54% at
-ss_cold and -2.59% at ff_hot. Its spread over the corners comes from the core's loop: the
-diodes' drains swing four times their gates, and their drain-induced barrier lowering lowers the
-loop's exponent, most at ff_hot. The denominator receiver's K is set 1.72% low to centre that
-spread (`doc/failures.rst`). At ss_cold the servo's loop through M5 has 25 degrees of margin
-during the reset, and the TIA at the high range has 58.8 degrees at ff_hot.
+The least stability margins are the TIA at the low range with vout high (15.2 deg at ss_cold,
+32.4 at tt) and the vclamp driver during the FG reset (50.3 deg at ff_hot); the servo's three
+loops read 72 deg or more. The flow puts the sequencer at 121 nW at tt with its clock running
+after ready and 42 nW of leakage with it stopped, so the whole IP draws 1.54 uW with the clock
+running and 1.46 uW with it stopped, against 1.5 uW.
+
+**Bench time.** CPU seconds of one run at tt, from `signoff sim signoff/oravel.toml BENCH
+--corner tt`, before this change (commit ae1a847, the machine otherwise idle at first) and after
+it (commit efdf5c1, with eight to eleven simulations sharing the machine, which inflates CPU
+time somewhat; noise and stability rerun after the ammeter fix):
+
+| Bench | Before | After | Note |
+|---|---|---|---|
+| function | 526 | 178 | one block; the power-down cycle moved to static |
+| static | 554 | 431 | now with a power-down and a whole sequence before the high range |
+| thd | 296 | 198 | |
+| bw | 506 | 483 | now both inputs at both ranges |
+| divider | 240 | 185 | |
+| power | 270 | 260 | |
+| startup | 15 | 88 | now the whole circuit |
+| stability | 174 | 752 | rebuilt on the whole circuit, 13 reads, 92 loops |
+| noise | 234 | 185 | |
+| drift | 234 | 196 | |
+| drift_long | 314 | 262 | |
+| feedthrough, one sample | 245 | 405 | now both ranges |
+| supply | | about 400 | new, ss_cold and ff_hot only |
+
+Parallel units merged into multi-finger devices cut the leaf netlists outside the core from 698
+to 512 instances (each signal receiver counted twice)
+and the extracted core from 151 to 87 MOS devices. The sign-off run still takes 54 minutes
+against the 30-minute aim, mostly feedthrough's 30 samples at both ranges; that stands in
+`signoff/pending`.
 
 ## Quick start
 
