@@ -35,7 +35,9 @@ list; the drawn core alone (`signoff run signoff/oravel_core.toml`) ended SIGNOF
 whole-circuit figure is the extracted core with the schematics of every other block (signoff
 labels these rows "schematic" because the other leaves are), at the locked corners: tt (1.2 V,
 27 C), ss_cold (1.08 V, 0 C, slow process and passives) and ff_hot (1.32 V, 70 C, fast). Rows
-that name no range give the worse of the two ranges. Later commits change only documents.
+that name no range give the worse of the two ranges. Later commits change documents, and fold
+the supply, start-up and feedthrough measurements into loops over their blocks; after that, the
+tests pass unchanged and reruns of startup at tt and supply at ss_cold gave the same figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
