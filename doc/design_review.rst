@@ -351,3 +351,8 @@ in ``signoff/pending``.
        -2.05% after, of which the diodes' DIBL is about 1.18%; moderate inversion, the gate
        capacitance's nonlinearity and gate leak were ruled out, and the rest is not found
      - core bench's gain figure at ff_hot
+   * - 53
+     - iden at a fixed fraction of 10 nA, or a 2 pF input source
+     - Breaks divider_error at ff_hot, bw_high at tt
+     - Ports table: inputs as fractions of ibout's Ib, source named
+     - none; a stated limit of use

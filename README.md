@@ -78,6 +78,9 @@ loops read 72 deg or more. The flow puts the sequencer at 121 nW at tt with its 
 after ready and 42 nW of leakage with it stopped, so the whole IP draws 1.54 uW with the clock
 running and 1.46 uW with it stopped, against 1.5 uW.
 
+The bandwidth rows hold for the input source that the Ports table names. A 2 pF source fails
+bw_high at tt.
+
 **Bench time.** CPU seconds of one run at tt, from `signoff sim signoff/oravel.toml BENCH
 --corner tt`, before this change (commit ae1a847, the machine otherwise idle at first) and after
 it (commit efdf5c1, with eight to eleven simulations sharing the machine, which inflates CPU
@@ -133,8 +136,8 @@ are missing.
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | |
-| iin1, iin2 | analog in | +-0.9 Ib, pin at vmid | signal currents, positive into the pin |
-| iden | analog in | 0.6 to 1.0 of nominal Ib, pin at vmid | denominator in divider mode |
+| iin1, iin2 | analog in | +-0.9 of the Ib read at ibout, pin at vmid, source 200 Mohm or more, 1 pF or less to vmid | signal currents, positive into the pin |
+| iden | analog in | 0.6 to 1.0 of the Ib read at ibout, pin at vmid, source 200 Mohm or more, 1 pF or less to vmid | denominator in divider mode |
 | vout | analog out | vmid +- 0.81 Ib Rf | product, load 2 pF |
 | vmid | analog out | vdd/2 | reference for the sources and the ADC |
 | ibout | analog out | Ib | copy of Ib, sourced into the pin |
@@ -142,6 +145,10 @@ are missing.
 | rst_n, fg_reset, pd | digital in | | power-on reset, reset request, power-down |
 | range, div | digital in | | Ib of 10 nA or 40 nA, divider mode |
 | ready | digital out | | reset sequence complete |
+
+In divider mode the denominator and both inputs are fractions of the Ib that ibout gives at the
+same supply and temperature. A denominator taken as a fixed fraction of 10 nA fails the divider
+row at ff_hot.
 
 ## Design
 
